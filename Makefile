@@ -8,20 +8,36 @@ PYTHON ?= python3
 CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_array ds_dither_array ds_ota ds_feedback
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test clean
+.PHONY: all netlist rtl bench test clean
 .DELETE_ON_ERROR:
 
-all: netlist rtl
+all: netlist rtl bench
 
 # Schematics to SPICE
 # xschem needs ~/.xschem to exist, and a private undo store so that parallel runs do not collide.
 netlist: $(NETLISTS)
 
+# The netlist is written under a temporary name and moved, so a simulation never reads half a file.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
-	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
+	    -o $(abspath $(@D)) -N $(@F).tmp $< > $@.log 2>&1
+	@grep -q '^\.subckt $*\b' $@.tmp || { echo "$@: no .subckt $* (see $@.log)"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
 
 clean:
 	rm -rf build
+
+# Controller for d_cosim
+rtl: build/rtl/ds_controller_cosim.vvp
+
+build/rtl/ds_controller_cosim.vvp: rtl/ds_controller.sv sim/ds_controller_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ds_controller_cosim -o $@ $^
+
+# Bench ADC transfer from its INL case
+bench: build/bench/bench_adc.spice
+
+build/bench/bench_adc.spice: tests/cases/bench_adc_inl.txt tools/dsmeas/benchadc.py
+	@mkdir -p $(@D)
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.benchadc $< $@

@@ -1,0 +1,82 @@
+Dryspan function: quick searches of T_1, T_512 and T_1023 against a bench ADC with a known INL
+
+.include ../spice/ds_stimulus.spice
+.include ../spice/dryspan.spice
+.include ../build/bench/bench_adc.spice
+
+xdut VDD 0 IREF CLK EN RANGE QUICK K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 ADC0 ADC1 ADC2 ADC3 ADC4 ADC5
++ ADC6 ADC7 ADC8 ADC9 OUTP OUTN SUM0 SUM1 SUM2 SUM3 SUM4 SUM5 SUM6 SUM7 SUM8 SUM9 SUM10 SUM11
++ SUM12 SUM13 SUM14 SUM15 SUM16 SUM17 DONE CLIP dryspan
+
+* supply and reference
+vdd VDD 0 {vdd}
+iref 0 IREF 1u
+riref IREF 0 1g
+
+* clock and controls, 50 kHz, 5 ns edges
+vclk CLK 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
+ven EN 0 pwl(0 0 15u 0 15.005u {vdd})
+vrange RANGE 0 {vdd}
+vquick QUICK 0 {vdd}
+
+* K: 1 from the start, 512 at 2.3m, 1023 at 4.5m; each change restarts the search
+vk0 K0 0 pwl(0 {1*vdd} 2.3m {1*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk1 K1 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk2 K2 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk3 K3 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk4 K4 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk5 K5 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk6 K6 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk7 K7 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk8 K8 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
+vk9 K9 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {1*vdd} 4.5m {1*vdd} 4.500005m {1*vdd})
+
+* ADC input load
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+
+* Bench ADC
+* Upper range: 0.5 V p-p over 1024 codes. bench_adc_code maps the position in LSB to the code
+* axis through the inverse of k + INL(k), so the code is the number of transitions below the input.
+bposition position 0 v = (v(OUTP) - v(OUTN) + 0.25) / (0.5 / 1024)
+acode position code_axis bench_adc_code
+bcode code 0 v = min(max(floor(v(code_axis)), 0), 1023)
+bbit0 bit0 0 v = {vdd} * (floor(v(code) / 1) - 2 * floor(v(code) / 2))
+bbit1 bit1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
+bbit2 bit2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
+bbit3 bit3 0 v = {vdd} * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
+bbit4 bit4 0 v = {vdd} * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
+bbit5 bit5 0 v = {vdd} * (floor(v(code) / 32) - 2 * floor(v(code) / 64))
+bbit6 bit6 0 v = {vdd} * (floor(v(code) / 64) - 2 * floor(v(code) / 128))
+bbit7 bit7 0 v = {vdd} * (floor(v(code) / 128) - 2 * floor(v(code) / 256))
+bbit8 bit8 0 v = {vdd} * (floor(v(code) / 256) - 2 * floor(v(code) / 512))
+bbit9 bit9 0 v = {vdd} * (floor(v(code) / 512) - 2 * floor(v(code) / 1024))
+abits [ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 ]
++ [ bit0_d bit1_d bit2_d bit3_d bit4_d bit5_d bit6_d bit7_d bit8_d bit9_d ] bench_level
+aclock [CLK] [clk_d] bench_level
+.model bench_level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+* Sampled on the rising edge of CLK, one cycle of latency
+asample0 bit0_d clk_d null null adc0_d null bench_sample
+asample1 bit1_d clk_d null null adc1_d null bench_sample
+asample2 bit2_d clk_d null null adc2_d null bench_sample
+asample3 bit3_d clk_d null null adc3_d null bench_sample
+asample4 bit4_d clk_d null null adc4_d null bench_sample
+asample5 bit5_d clk_d null null adc5_d null bench_sample
+asample6 bit6_d clk_d null null adc6_d null bench_sample
+asample7 bit7_d clk_d null null adc7_d null bench_sample
+asample8 bit8_d clk_d null null adc8_d null bench_sample
+asample9 bit9_d clk_d null null adc9_d null bench_sample
+.model bench_sample d_dff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n
+aadc [ adc0_d adc1_d adc2_d adc3_d adc4_d adc5_d adc6_d adc7_d adc8_d adc9_d ]
++ [ ADC0 ADC1 ADC2 ADC3 ADC4 ADC5 ADC6 ADC7 ADC8 ADC9 ] bench_out
+.model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+.options method=gear reltol=1e-4
+.control
+save v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
+tran 1u 6.6m
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
+.endc
+.end

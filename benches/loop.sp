@@ -1,0 +1,142 @@
+Dryspan transimpedance stage, differential and common-mode loop gain
+* The blocks are joined as in the stimulus netlist, with the OTA inputs opened for
+* Middlebrook's double injection. The CM loop closes inside the OTA, so its gain is
+* taken from the closed-loop response of the sense node to the OTA's VCM input,
+* T = H / (1 - H), which holds because the error amplifier sees only VCM - VSNS.
+
+* supplies and controls
+vdd VDD 0 {vdd}
+ven EN 0 {vdd}
+vrange RANGE 0 {upper*vdd}
+iref 0 IREF 1u
+vt0 T0 0 {vdd}
+vt1 T1 0 {vdd}
+vt2 T2 0 {vdd}
+vt3 T3 0 {vdd}
+vt4 T4 0 {vdd}
+vt5 T5 0 {vdd}
+vt6 T6 0 {vdd}
+vt7 T7 0 {vdd}
+vt8 T8 0 {vdd}
+vt9 T9 0 {vdd}
+vt10 T10 0 {vdd}
+vt11 T11 0 {vdd}
+vt12 T12 0 {vdd}
+vt13 T13 0 {vdd}
+vt14 T14 0 {vdd}
+vt15 T15 0 {vdd}
+vt16 T16 0 {vdd}
+vt17 T17 0 {vdd}
+vt18 T18 0 {vdd}
+vt19 T19 0 {vdd}
+vt20 T20 0 {vdd}
+vt21 T21 0 {vdd}
+vt22 T22 0 {vdd}
+vt23 T23 0 {vdd}
+vt24 T24 0 {vdd}
+vt25 T25 0 {vdd}
+vt26 T26 0 {vdd}
+vt27 T27 0 {vdd}
+vt28 T28 0 {vdd}
+vt29 T29 0 {vdd}
+vt30 T30 0 {vdd}
+vt31 T31 0 {vdd}
+vt32 T32 0 {0}
+vt33 T33 0 {0}
+vt34 T34 0 {0}
+vt35 T35 0 {0}
+vt36 T36 0 {0}
+vt37 T37 0 {0}
+vt38 T38 0 {0}
+vt39 T39 0 {0}
+vt40 T40 0 {0}
+vt41 T41 0 {0}
+vt42 T42 0 {0}
+vt43 T43 0 {0}
+vt44 T44 0 {0}
+vt45 T45 0 {0}
+vt46 T46 0 {0}
+vt47 T47 0 {0}
+vt48 T48 0 {0}
+vt49 T49 0 {0}
+vt50 T50 0 {0}
+vt51 T51 0 {0}
+vt52 T52 0 {0}
+vt53 T53 0 {0}
+vt54 T54 0 {0}
+vt55 T55 0 {0}
+vt56 T56 0 {0}
+vt57 T57 0 {0}
+vt58 T58 0 {0}
+vt59 T59 0 {0}
+vt60 T60 0 {0}
+vt61 T61 0 {0}
+vt62 T62 0 {0}
+vt63 T63 0 {0}
+vf0 F0 0 0
+vf1 F1 0 0
+vf2 F2 0 0
+vf3 F3 0 0
+vf4 F4 0 {vdd}
+vf5 F5 0 0
+vd0 D0 0 0
+vd1 D1 0 0
+vd2 D2 0 0
+
+* references and arrays
+xbias VDD 0 EN IREF VCMR VBP VBPC IOTA IVCM SUMP SUMN ds_bias
+xvcm VDD 0 EN IVCM VCMR ds_vcm
+xmsb VDD 0 VBP VBPC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 SUMP SUMN ds_msb_array
+xfine VDD 0 VBP VBPC F0 F1 F2 F3 F4 F5 SUMP SUMN ds_fine_array
+xdither VDD 0 VBP VBPC D0 D1 D2 SUMP SUMN ds_dither_array
+
+* loop breaks: meter, current injection node, series voltage injection
+vmyp BP SUMP 0
+vmyn BN SUMN 0
+izp 0 BP dc 0 ac 0
+izn 0 BN dc 0 ac 0
+vzp XP BP dc 0 ac 0
+vzn XN BN dc 0 ac 0
+vcmi VCM VCMR dc 0 ac 0
+
+* transimpedance stage and ADC load
+xota VDD 0 EN IOTA VCM XP XN OUTP OUTN ds_ota
+xfb VDD 0 RANGE SUMP SUMN OUTP OUTN ds_feedback
+cloadp OUTP 0 2p
+cloadn OUTN 0 2p
+
+* start the operating point near the common mode
+.nodeset v(SUMP)=0.6 v(SUMN)=0.6 v(XP)=0.6 v(XN)=0.6 v(OUTP)=0.6 v(OUTN)=0.6
+.options method=gear reltol=1e-4
+
+.control
+op
+
+* differential voltage injection
+alter @vzp[acmag] = 0.5
+alter @vzn[acmag] = 0.5
+alter @vzn[acphase] = 180
+ac dec 40 10 1g
+let tv = -(v(bp) - v(bn)) / (v(xp) - v(xn))
+
+* differential current injection
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 0.5
+alter @izn[acmag] = 0.5
+alter @izn[acphase] = 180
+ac dec 40 10 1g
+let ti = (i(vmyp) - i(vmyn)) / (i(vzp) - i(vzn))
+let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+wrdata dm.dat tdm
+
+* common mode through VCM
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter @vcmi[acmag] = 1
+ac dec 40 10 1g
+let h = v(xota.vsns) / v(vcm)
+let tcm = h / (1 - h)
+wrdata cm.dat tcm
+.endc
+.end

@@ -1,0 +1,256 @@
+// Self-checking testbench of ds_controller against a behavioural ADC of the same latency
+
+`timescale 1ns / 1ps
+
+module tb_ds_controller;
+
+    parameter int ADC_LATENCY = 1;
+    localparam real PERIOD = 20000.0;
+
+    logic clk = 1'b0;
+    logic clock_running = 1'b1;
+    logic en = 1'b0;
+    logic range_pin = 1'b1;
+    logic quick = 1'b1;
+    logic [9:0] k = 10'd512;
+    logic [9:0] adc_code;
+    logic [63:0] t;
+    logic [5:0] f;
+    logic [2:0] d;
+    logic [17:0] sum;
+    logic done, clip;
+
+    int failures = 0;
+    int checks = 0;
+
+    ds_controller #(.ADC_LATENCY(ADC_LATENCY)) dut (
+        .CLK(clk), .EN(en), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
+        .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
+    );
+
+    always begin
+        #(PERIOD / 2);
+        if (clock_running) clk = ~clk;
+    end
+
+    // Behavioural ADC
+    // The stimulus in units is popcount(T) + D + F/32, centred at 36.5; one unit is 22.4 ADC LSB
+    // on either range. The small offset keeps transitions off the fine grid.
+    function automatic int adc_of_units(input real units);
+        real position;
+        int code;
+        position = (units - 36.5) * 22.4 + 512.0 + 0.137;
+        code = $rtoi($floor(position));
+        if (code < 0) code = 0;
+        if (code > 1023) code = 1023;
+        return code;
+    endfunction
+
+    function automatic real units_of(input logic [63:0] therm, input logic [5:0] fine, input logic [2:0] dither);
+        return $itor($countones(therm)) + $itor(dither) + $itor(fine) / 32.0;
+    endfunction
+
+    int code_now;
+    int pipeline [0:3];
+    assign code_now = adc_of_units(units_of(t, f, d));
+
+    always @(posedge clk) begin
+        pipeline[0] <= code_now;
+        for (int stage = 1; stage < 4; stage++) pipeline[stage] <= pipeline[stage - 1];
+    end
+
+    assign adc_code = (ADC_LATENCY == 0) ? 10'(code_now) : 10'(pipeline[(ADC_LATENCY == 0) ? 0 : ADC_LATENCY - 1]);
+
+    // Expected result: the largest code whose stimulus stays below T_k, pair by pair
+    function automatic int expected_pair(input int k_value, input int dither);
+        int msb, fine;
+        msb = 0;
+        for (int code = 1; code < 64; code++)
+            if (adc_of_units($itor(code) + $itor(dither) + 0.5) < k_value) msb = code;
+        fine = 0;
+        for (int code = 1; code < 64; code++)
+            if (adc_of_units($itor(msb) + $itor(dither) + $itor(code) / 32.0) < k_value) fine = code;
+        return 32 * msb + fine;
+    endfunction
+
+    function automatic int expected_sum(input int k_value, input logic quick_mode);
+        int total;
+        total = 0;
+        if (quick_mode) total = 4 * expected_pair(k_value, 0);
+        else for (int dither = 0; dither < 8; dither++) total += 8 * expected_pair(k_value, dither);
+        return total;
+    endfunction
+
+    function automatic logic expected_clip(input int k_value, input logic quick_mode);
+        int msb, fine, last_dither;
+        logic clipped;
+        clipped = (k_value == 0);
+        last_dither = quick_mode ? 0 : 7;
+        for (int dither = 0; dither <= last_dither; dither++) begin
+            msb = 0;
+            for (int code = 1; code < 64; code++)
+                if (adc_of_units($itor(code) + $itor(dither) + 0.5) < k_value) msb = code;
+            fine = 0;
+            for (int code = 1; code < 64; code++)
+                if (adc_of_units($itor(msb) + $itor(dither) + $itor(code) / 32.0) < k_value) fine = code;
+            if (msb == 0 || msb == 63 || fine == 0 || fine == 63) clipped = 1'b1;
+        end
+        return clipped;
+    endfunction
+
+    task automatic check(input logic condition, input string what);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL L=%0d t=%0t: %s", ADC_LATENCY, $time, what);
+        end
+    endtask
+
+    task automatic wait_done(input int max_cycles, output logic finished);
+        finished = 1'b0;
+        for (int cycle = 0; cycle < max_cycles && !finished; cycle++) begin
+            @(posedge clk);
+            #1;
+            finished = done;
+        end
+    endtask
+
+    task automatic measure(input int k_value, input logic quick_mode, input string label);
+        logic finished;
+        int want;
+        k = 10'(k_value);
+        quick = quick_mode;
+        wait_done(quick_mode ? 300 : 4000, finished);
+        want = expected_sum(k_value, quick_mode);
+        check(finished, $sformatf("%s: DONE never rose", label));
+        check(sum == 18'(want), $sformatf("%s: SUM %0d, expected %0d", label, sum, want));
+        check(clip == expected_clip(k_value, quick_mode), $sformatf("%s: CLIP %b", label, clip));
+        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4,
+              $sformatf("%s: arrays not parked at mid-scale after DONE", label));
+    endtask
+
+    // Edges from EN rising to the first trial: two synchroniser edges, then four idle cycles
+    task automatic check_idle_start(input string label);
+        int edges;
+        edges = 0;
+        while (d == 3'd4 && edges < 20) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        check(edges == 6, $sformatf("%s: first trial on edge %0d after EN, expected 6", label, edges));
+    endtask
+
+    task automatic reenable_after_stop(input string label);
+        logic finished;
+        @(posedge clk);
+        #1;
+        // Stop the clock low, drop EN, raise it again, restart the clock
+        @(negedge clk);
+        clock_running = 1'b0;
+        #(3 * PERIOD);
+        en = 1'b0;
+        #1;
+        check(!done && sum == 0, $sformatf("%s: DONE or SUM not cleared by EN low with CLK stopped", label));
+        #(5 * PERIOD);
+        en = 1'b1;
+        #(2 * PERIOD);
+        clock_running = 1'b1;
+        check_idle_start(label);
+        wait_done(200, finished);
+        check(finished && sum == 18'(expected_sum(k, quick)), $sformatf("%s: wrong result after restart", label));
+    endtask
+
+    initial begin
+        logic finished;
+
+        #(PERIOD * 2.25);
+        en = 1'b1;
+        check_idle_start("power-up");
+
+        // Quick and full measurements at both ends and mid-scale
+        measure(1, 1'b1, "quick k=1");
+        measure(512, 1'b1, "quick k=512");
+        measure(1023, 1'b1, "quick k=1023");
+        measure(300, 1'b1, "quick k=300");
+        measure(777, 1'b1, "quick k=777");
+        measure(0, 1'b1, "quick k=0");
+        measure(512, 1'b0, "full k=512");
+        measure(1, 1'b0, "full k=1");
+        range_pin = 1'b0;
+        measure(1023, 1'b0, "full k=1023 lower range");
+        range_pin = 1'b1;
+
+        // A change 1 ns after an edge drops DONE before the next edge
+        measure(512, 1'b1, "before K change");
+        @(posedge clk);
+        #1;
+        k = 10'd513;
+        #1;
+        check(!done, "K changed 1 ns after an edge: DONE still high");
+        @(posedge clk);
+        check(!done, "K changed: DONE high at the next edge");
+        measure(513, 1'b1, "after K change");
+
+        @(posedge clk);
+        #1;
+        range_pin = 1'b0;
+        #1;
+        check(!done, "RANGE changed 1 ns after an edge: DONE still high");
+        @(posedge clk);
+        check(!done, "RANGE changed: DONE high at the next edge");
+        measure(513, 1'b1, "after RANGE change");
+
+        @(posedge clk);
+        #1;
+        quick = 1'b0;
+        #1;
+        check(!done, "QUICK changed 1 ns after an edge: DONE still high");
+        @(posedge clk);
+        check(!done, "QUICK changed: DONE high at the next edge");
+        measure(513, 1'b0, "after QUICK change");
+        range_pin = 1'b1;
+        quick = 1'b1;
+        wait_done(200, finished);
+
+        // K written just before an edge still restarts the measurement
+        @(posedge clk);
+        #(PERIOD - 0.001);
+        k = 10'd200;
+        #0.002;
+        check(!done, "K changed just before an edge: DONE still high");
+        measure(200, 1'b1, "after K change at an edge");
+
+        // EN low for 15 us between two edges, in the middle of a measurement
+        k = 10'd600;
+        repeat (30) @(posedge clk);
+        #(PERIOD * 0.1);
+        en = 1'b0;
+        #1;
+        check(!done && sum == 0 && !clip, "EN low between edges: DONE, SUM or CLIP not cleared at once");
+        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4, "EN low: arrays not parked");
+        #(15000.0);
+        check(!done && sum == 0, "EN low: DONE or SUM not held at zero");
+        en = 1'b1;
+        check_idle_start("after 15 us EN low");
+        wait_done(200, finished);
+        check(finished && sum == 18'(expected_sum(600, 1'b1)), "after 15 us EN low: wrong result");
+
+        // CLK stopped across an EN low
+        k = 10'd900;
+        repeat (40) @(posedge clk);
+        reenable_after_stop("CLK stopped across EN low");
+
+        $display("controller L=%0d: %0d checks, %0d failed", ADC_LATENCY, checks, failures);
+        if (failures != 0) $fatal(1, "controller test failed");
+        $finish;
+    end
+
+    initial begin
+        #(PERIOD * 60000);
+        $display("FAIL L=%0d: time-out", ADC_LATENCY);
+        $display("controller L=%0d: %0d checks, %0d failed", ADC_LATENCY, checks, failures + 1);
+        $fatal(1, "controller test timed out");
+    end
+
+endmodule

@@ -1,0 +1,125 @@
+"""Bias start-up time after enable, from the startup bench's wrdata file.
+
+Each watched signal must enter a band of 1% of its final value or 2 mV, whichever is larger,
+and stay inside it to the end of the run. The final value is the last sample, so a signal
+that is still inside its band for less than the last quarter of the run counts as unsettled. The figure is
+the latest of the watched signals, counted from EN crossing half of its final level.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+FILE_NAME = "startup.dat"
+RELATIVE_BAND = 0.01
+ABSOLUTE_BAND = 2e-3
+# a settled signal must hold its band over at least this share of the run after enable
+HOLD_FRACTION = 0.25
+
+# figure name, columns averaged
+SIGNALS = [
+    ("t_vbp_us", ["v(xdut.vbp)"]),
+    ("t_vbpc_us", ["v(xdut.vbpc)"]),
+    ("t_vcm_us", ["v(xdut.vcm)"]),
+    ("t_outcm_us", ["v(outp)", "v(outn)"]),
+]
+ENABLE = "v(en)"
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise MeasurementError(f"{path}: no header with time first")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number") from None
+    if len(rows) < 3:
+        raise MeasurementError(f"{path}: too few samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def enable_time(time, enable):
+    """First rising crossing of half the final enable level."""
+    level = 0.5 * enable[-1]
+    if enable[0] >= level or enable[-1] <= 0:
+        raise MeasurementError("enable does not rise")
+    above = np.nonzero(enable >= level)[0]
+    index = above[0]
+    fraction = (level - enable[index - 1]) / (enable[index] - enable[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def settle_time(time, signal, start):
+    """Time after start from which the signal stays within its band of the final value."""
+    final = signal[-1]
+    band = max(RELATIVE_BAND * abs(final), ABSOLUTE_BAND)
+    outside = np.nonzero(np.abs(signal - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if time[-1] - time[last] < HOLD_FRACTION * (time[-1] - start):
+        raise MeasurementError("signal never settles inside the run")
+    # interpolate the last exit from the band
+    target = final + np.sign(signal[last] - final) * band
+    step = signal[last + 1] - signal[last]
+    fraction = (target - signal[last]) / step if step != 0 else 0.0
+    crossing = time[last] + min(max(fraction, 0.0), 1.0) * (time[last + 1] - time[last])
+    return max(crossing - start, 0.0)
+
+
+def measure(path):
+    columns = read_wrdata(path)
+    for _, names in SIGNALS:
+        for name in names + [ENABLE]:
+            if name not in columns:
+                raise MeasurementError(f"{path}: no column {name}")
+    time = columns["time"]
+    start = enable_time(time, columns[ENABLE])
+    if start >= time[-1] - 1e-9:
+        raise MeasurementError("enable rises at the end of the run")
+    figures = {}
+    for figure, names in SIGNALS:
+        signal = np.mean([columns[name] for name in names], axis=0)
+        figures[figure] = settle_time(time, signal, start) * 1e6
+    figures["t_bias_us"] = max(figures[figure] for figure, _ in SIGNALS)
+    figures["vcm_final_v"] = columns["v(xdut.vcm)"][-1]
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else FILE_NAME)
+    try:
+        figures = measure(path)
+    except MeasurementError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
