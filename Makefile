@@ -28,6 +28,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 clean:
 	rm -rf build
 
+# ds_vcm with its amplifier output (VG) cut from the core gates, for the loop bench's double
+# injection: the drains of XMLO and XMINN move to VGX, and the loop closes again through a probe.
+netlist: build/netlist/ds_vcm_open.spice
+
+build/netlist/ds_vcm_open.spice: build/netlist/ds_vcm.spice
+	sed -e 's/^\.subckt ds_vcm /.subckt ds_vcm_open /' -e 's/^\(XMLO\|XMINN\) VG /\1 VGX /' $< > $@.tmp
+	@test $$(grep -c '^XM\(LO\|INN\) VGX ' $@.tmp) = 2 || { echo "$@: amplifier drains not found"; exit 1; }
+	@mv $@.tmp $@
+
 # Controller for d_cosim
 rtl: build/rtl/ds_controller_cosim.vvp
 
@@ -41,3 +50,7 @@ bench: build/bench/bench_adc.spice
 build/bench/bench_adc.spice: tests/cases/bench_adc_inl.txt tools/dsmeas/benchadc.py
 	@mkdir -p $(@D)
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.benchadc $< $@
+
+# Tests of the measurement code and the controller
+test: bench
+	$(PYTHON) tests/run.py

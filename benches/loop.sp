@@ -105,6 +105,16 @@ xfb VDD 0 RANGE SUMP SUMN OUTP OUTN ds_feedback
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
+* bandgap loop: a copy of ds_vcm whose amplifier output VGX is joined to the core gates VG
+* through a probe, biased by the 0.5 uA that ds_bias sinks from IVCM, and loaded on VCM by the
+* OTA's CMFB gate and its wire (300 fF)
+.include ../build/netlist/ds_vcm_open.spice
+xvcmopen VDD 0 EN IVCM_OPEN VCM_OPEN ds_vcm_open
+ivcmopen IVCM_OPEN 0 0.5u
+cvcmopen VCM_OPEN 0 300f
+vprobe xvcmopen.vg xvcmopen.vgx dc 0 ac 0
+iinj 0 xvcmopen.vgx dc 0 ac 0
+
 * start the operating point near the common mode
 .nodeset v(SUMP)=0.6 v(SUMN)=0.6 v(XP)=0.6 v(XN)=0.6 v(OUTP)=0.6 v(OUTN)=0.6
 .options method=gear reltol=1e-4
@@ -138,5 +148,17 @@ ac dec 40 10 1g
 let h = v(xota.vsns) / v(vcm)
 let tcm = h / (1 - h)
 wrdata cm.dat tcm
+
+* bandgap loop, voltage then current injection at the amplifier output
+alter @vcmi[acmag] = 0
+alter @vprobe[acmag] = 1
+ac dec 40 10 1g
+let tvv = -v(xvcmopen.vgx) / v(xvcmopen.vg)
+alter @vprobe[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10 1g
+let tvi = -(1 + i(vprobe)) / i(vprobe)
+let tvcm = (ac4.tvv * tvi - 1) / (ac4.tvv + tvi + 2)
+wrdata vcm.dat tvcm
 .endc
 .end

@@ -9,7 +9,9 @@
 `timescale 1ns / 1ps
 
 module ds_controller #(
-    parameter int ADC_LATENCY = 1
+    parameter int ADC_LATENCY = 1,
+    // (2 + IDLE_CYCLES) clock periods after EN must cover the 50 us bias start-up
+    parameter int IDLE_CYCLES = 4
 ) (
     input  logic        CLK,
     input  logic        EN,
@@ -25,7 +27,7 @@ module ds_controller #(
     output logic        CLIP
 );
 
-    localparam int IDLE_CYCLES = 4;
+    localparam int IDLE_BITS = $clog2(IDLE_CYCLES + 1);
     localparam int WAIT_BITS = (ADC_LATENCY > 0) ? $clog2(ADC_LATENCY + 1) : 1;
 
     // Park at mid-scale: 32 units + dither 4 + fine 16/32 = 36.5 units, a zero differential output
@@ -79,7 +81,7 @@ module ds_controller #(
     assign restart = changed_sync[1];
 
     // Search state
-    logic [2:0] idle_count;
+    logic [IDLE_BITS-1:0] idle_count;
     logic [WAIT_BITS-1:0] wait_count;
     logic [2:0] bit_index;
     logic [5:0] pair;
@@ -126,7 +128,7 @@ module ds_controller #(
             T <= thermometer({1'b0, PARK_MSB}, 3'd0);
             F <= PARK_FINE;
             D <= PARK_DITHER;
-        end else if (restart || (state == IDLE && idle_count == 3'(IDLE_CYCLES - 1))) begin
+        end else if (restart || (state == IDLE && idle_count == IDLE_BITS'(IDLE_CYCLES - 1))) begin
             // Capture and first trial: MSB bit 5, fine code 16
             k_captured <= K;
             range_captured <= RANGE;
@@ -146,7 +148,7 @@ module ds_controller #(
             D <= 3'd0;
             state <= MSB;
         end else if (state == IDLE) begin
-            idle_count <= idle_count + 3'd1;
+            idle_count <= idle_count + 1'b1;
         end else if (state != FINISHED && wait_count != 0) begin
             wait_count <= wait_count - 1'b1;
         end else if (state == MSB) begin

@@ -39,6 +39,35 @@ class DcTest(unittest.TestCase):
     def test_offset_common_mode(self):
         self.assertAlmostEqual(dc.common_mode_error([sweep(common=0.55)]), -0.05, places=9)
 
+    def test_straight_transfer_has_no_bend(self):
+        self.assertAlmostEqual(dc.transfer_nonlinearity(sweep(), 0.5), 0.0, places=9)
+
+    def test_known_bend_in_lsb(self):
+        # A 0.488 mV (1 upper-range LSB) bump at mid-scale, on the differential output
+        def bump(code):
+            return 0.5 * 0.5 / 1024 if code == 32 else 0.0
+        rows = [(c, p + bump(c), n - bump(c)) for c, p, n in sweep()]
+        self.assertAlmostEqual(dc.transfer_nonlinearity(rows, 0.5), 1.0, places=6)
+        self.assertAlmostEqual(dc.transfer_nonlinearity(rows, 0.25), 2.0, places=6)
+
+    def test_bend_keeps_the_larger_of_either_sign(self):
+        def shape(up, down):
+            return lambda code: up if code == 30 else -down if code == 36 else 0.0
+        for up, down in ((0.0002, 0.0005), (0.0005, 0.0002)):
+            bend = shape(up, down)
+            rows = [(c, p + bend(c), n - bend(c)) for c, p, n in sweep()]
+            expected = (up if up > down else -down) * 2 / (0.5 / 1024)
+            self.assertAlmostEqual(dc.transfer_nonlinearity(rows, 0.5), expected, places=6)
+
+    def test_only_codes_inside_the_adc_span_count(self):
+        # A bend at code 2 (-0.33 V) lies outside the +-0.25 V span
+        rows = [(c, p + (0.01 if c == 2 else 0.0), n) for c, p, n in sweep()]
+        self.assertAlmostEqual(dc.transfer_nonlinearity(rows, 0.5), 0.0, places=9)
+
+    def test_inverted_transfer_fails_the_bend(self):
+        with self.assertRaises(dc.DcError):
+            dc.transfer_nonlinearity(sweep(step=-0.0109375), 0.5)
+
     def test_missing_file_fails(self):
         with self.assertRaises(dc.DcError):
             dc.read_sweep("/nonexistent/dc.dat")

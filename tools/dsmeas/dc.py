@@ -1,9 +1,13 @@
-"""DC bench: worst output common-mode error over the code sweeps, and the signed full scale."""
+"""DC bench: worst output common-mode error over the code sweeps, the signed full scale, and the
+nonlinearity of the current-to-voltage transfer over the ADC's span."""
 
+import os
 import sys
 
 CODES = 65
 COMMON_MODE = 0.600
+ADC_SPAN = {1: 0.5, 0: 0.25}
+ADC_CODES = 1024
 
 
 class DcError(ValueError):
@@ -41,20 +45,43 @@ def full_scale(rows):
     return (rows[-1][1] - rows[-1][2]) - (rows[0][1] - rows[0][2])
 
 
+def transfer_nonlinearity(rows, span):
+    """Largest deviation of Vdiff from the line through the first and last codes inside the ADC's
+    span, in ADC LSB. Without mismatch every unit is equal, so this is the I-to-V bend alone."""
+    inside = [(code, outp - outn) for code, outp, outn in rows if abs(outp - outn) <= span / 2]
+    if len(inside) < 3:
+        raise DcError(f"fewer than 3 codes inside the ADC span of {span} V")
+    (first, low), (last, high) = inside[0], inside[-1]
+    slope = (high - low) / (last - first)
+    if slope <= 0:
+        raise DcError("the transfer does not rise with the code")
+    deviation = max((diff - low - slope * (code - first) for code, diff in inside), key=abs)
+    return deviation / (span / ADC_CODES)
+
+
 def main(arguments):
     if len(arguments) != 4:
         print("usage: python3 -m dsmeas.dc F0D0 F0D1 F1D0 F1D1 (wrdata files, the first with fine and dither low)",
               file=sys.stderr)
         return 2
     try:
+        upper = int(os.environ["SIGNOFF_UPPER"])
+        span = ADC_SPAN[upper]
+    except (KeyError, ValueError):
+        print("dc: SIGNOFF_UPPER must be 0 or 1", file=sys.stderr)
+        return 1
+    try:
         sweeps = [read_sweep(path) for path in arguments]
         error = common_mode_error(sweeps)
+        bend = max((transfer_nonlinearity(rows, span) for rows in sweeps), key=abs)
     except DcError as problem:
         print(f"dc: {problem}", file=sys.stderr)
         return 1
     print(f"cm_error_signed_mv = {error * 1e3:.3f}")
     print(f"cm_error_mv = {abs(error) * 1e3:.3f}")
     print(f"fs_vpp = {full_scale(sweeps[0]):.5f}")
+    print(f"iv_inl_signed_lsb = {bend:.4f}")
+    print(f"iv_inl_lsb = {abs(bend):.4f}")
     return 0
 
 

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed twice by readers who had no part in it, working concrete cases by hand
+calculation. Every finding below was accepted. The first review's findings are R1 to R9 and the
+second's are S1 to S5. No requirement was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The output's sign was not fixed. With SUMP fed back from OUTP, the first trial for k = 512
+       under configuration 2 reads code 601, every bit is dropped and d = 0 with CLIP set.
+     - Blocks the function
+     - A 1 steers a unit into SUMP, whose Rf returns from OUTN, so OUTP - OUTN rises 2 I_u Rf per
+       unit.
+     - The dc bench prints fs_vpp = Vdiff(MSB 64) - Vdiff(MSB 0) signed, held by full_scale;
+       ``tests/test_dc.py`` checks that an inverted transfer reads negative.
+   * - R2
+     - One step per cycle with ADC_CODE read on the next edge judges each trial on the previous
+       trial's sample: k = 512 under configuration 2 returns 1536 instead of 1167, with CLIP low.
+     - Blocks the function
+     - A step is 1 + L cycles: trial on an edge, sample on the next edge, decision L cycles later.
+     - Controller testbench at L = 0, 1 and 2 against a behavioural ADC of the same latency; the
+       function bench's ADC samples on CLK with one cycle of latency.
+   * - R3
+     - After DONE, a change of K is seen only at a later edge, so for up to a cycle SUM of the old
+       k reads as T of the new one.
+     - Blocks the function (silent wrong record)
+     - K, RANGE and QUICK are captured at the start and DONE is gated by their equality with the
+       captured values.
+     - Controller testbench changes each of K, RANGE and QUICK 1 ns after an edge with DONE high
+       and requires DONE low at once and at the next edge.
+   * - R4
+     - An EN low of 2 to 17 us between edges, or with CLK stopped, is never sampled, and the
+       search resumes on a collapsed output.
+     - Blocks the function
+     - EN low resets the controller asynchronously, the release passes two flip-flops and four
+       idle cycles follow.
+     - Controller testbench: a 15 us EN low between edges and an EN low with CLK stopped, each
+       requiring DONE = 0 and SUM = 0 at once and the first trial on the sixth edge after EN.
+   * - R5
+     - The bandgap multiplies its amplifier offset by about 5, so a small input pair misses the
+       25 mV common-mode row on real parts, and CI judges output_cm without mismatch.
+     - Misses output_cm
+     - Amplifier input devices of 72 um2 (8/9 um) with N = 24 diodes.
+     - dc bench at every corner now; the 30-seed common-mode run at tt and slow comes with the
+       corner work and stands in the pending list.
+   * - R6
+     - A fine array fed by two unit cells has a span error of 1.3 to 2.1% at 3 sigma, a sawtooth
+       of up to 0.24 LSB that DDEM and dither do not remove.
+     - Misses the model row's margin
+     - The feed is 18 unit devices (6 parallel by 3 series) at the array centroid.
+     - carry bench prints span_error_pct on each of its 30 samples; the model bench comes later.
+   * - R7
+     - The accuracy budget summed to 0.59 LSB.
+     - Misses model_inl_error
+     - Re-budgeted to 0.36 LSB.
+     - The model bench over 20 seeds at the slow corner; it comes with the model and stands in
+       the pending list.
+   * - R8
+     - A 1/8 um unit source has 0.81 to 0.93% sigma, and the worst of 10 samples reads about
+       1.06%.
+     - Misses array_unit_sigma
+     - Unit source 2/16 um.
+     - unit bench, 10 samples, on the schematic now and on the extracted array once it is drawn.
+   * - R9
+     - With bit 5 a unit cell and bits 0 to 4 from another, the carry error is 0.37 fine step
+       sigma.
+     - Misses fine_carry
+     - MOS divider whose top split uses elements of 760 um2, built from one device geometry.
+     - carry bench, 30 samples.
+   * - S1
+     - An OTA gain that falls from 60 dB at mid-scale to 44 dB at the ends bends the transfer by
+       about 1 LSB in an odd S, which the INL check at k = 512 and the model's straight line both
+       miss.
+     - Silent estimate error
+     - The dc bench measures the I-to-V curve over the ADC span on both ranges and prints its
+       endpoint-fit nonlinearity, held by the project row iv_nonlinearity at the 0.04 LSB budget.
+       Applying the measured curve in the model comes with the model.
+     - dc bench, every corner, both ranges.
+   * - S2
+     - A signed figure held only by a maximum passes a large negative error (an output common
+       mode of 0.55 V prints -50 mV).
+     - Silent row pass
+     - cm_error_mv and both inl_error_lsb figures print the error of largest size as a magnitude;
+       the signed value is printed beside it. agree.error_pct will do the same.
+     - ``tests/test_dc.py`` and ``tests/test_function.py`` put a negative error larger than the
+       positive one in both orders.
+   * - S3
+     - A faster permitted clock starts the search before the bias has settled.
+     - Wrong SUM with DONE high
+     - The idle count is the controller parameter IDLE_CYCLES, and the pin table requires
+       (2 + IDLE_CYCLES) clock periods to cover 50 us, so CLK must be 8.4 us or slower with the
+       default of 4, besides the settling time.
+     - Controller testbench checks the sixth edge; startup bench holds the 50 us.
+   * - S4
+     - The bandgap's error amplifier and a replica-bias loop had no stability check.
+     - Oscillating bias on real parts
+     - The loop bench measures the bandgap loop by double injection at the amplifier output
+       (pm_vcm_deg, project row of 50 degrees). ds_bias has no replica amplifier: its replica is
+       a self-biased cascode, so there is no second loop.
+     - loop bench, every corner.
+   * - S5
+     - K written just before an edge can leave the captured K updated but the restart missed, so
+       DONE returns with the old SUM.
+     - Silent wrong record
+     - The mismatch of K, RANGE or QUICK against the captured values passes two flip-flops before
+       it restarts the measurement, and still gates DONE directly. K, RANGE and QUICK must be held
+       until DONE.
+     - Controller testbench writes K 1 ps before an edge and requires DONE low and then the new
+       k's SUM.
