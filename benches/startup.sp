@@ -26,7 +26,7 @@ cloadn OUTN 0 2p
 .options method=gear reltol=1e-4
 .control
 save v(en) v(xdut.vbp) v(xdut.vbpc) v(xdut.vcm) v(outp) v(outn)
-tran 50n 150u 0 100n
+tran 0.2u 100u 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(en) v(xdut.vbp) v(xdut.vbpc) v(xdut.vcm) v(outp) v(outn)

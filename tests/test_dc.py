@@ -13,17 +13,35 @@ def sweep(step=0.0109375, common=0.6, bow=None):
     return rows
 
 
-def write(rows, header="v-sweep v(outp) v(outn)"):
+def staircase(sweeps, settle=None):
+    """wrdata text of the transient staircase: for each code an unsettled sample, then the final one."""
+    lines, time = ["time v(sweep) v(code) v(outp) v(outn)"], 0.0
+    for index, rows in enumerate(sweeps):
+        for code, outp, outn in rows:
+            for value in ((0.0, 1.2), (outp, outn)):
+                time += 1e-6
+                lines.append(f"{time:.9g} {index} {code} {value[0]:.9g} {value[1]:.9g}")
+            time += 1e-6
+            lines.append(f"{time:.9g} {index} {code + 0.5} 0 0")
+    return "\n".join(lines) + "\n"
+
+
+def write(text):
     with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-        handle.write(header + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+        handle.write(text)
     return handle.name
 
 
 class DcTest(unittest.TestCase):
     def test_full_scale_of_the_upper_range(self):
-        self.assertAlmostEqual(dc.full_scale(dc.read_sweep(write(sweep()))), 0.7, places=6)
+        sweeps = dc.read_staircase(write(staircase([sweep()] * 4)))
+        self.assertEqual(len(sweeps), 4)
+        self.assertAlmostEqual(dc.full_scale(sweeps[0]), 0.7, places=6)
+
+    def test_each_code_takes_its_last_sample(self):
+        sweeps = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61), sweep(), sweep()])))
+        self.assertAlmostEqual(dc.common_mode_error(sweeps), 0.01, places=9)
+        self.assertEqual([len(rows) for rows in sweeps], [65] * 4)
 
     def test_inverted_output_reads_negative(self):
         self.assertAlmostEqual(dc.full_scale(sweep(step=-0.0109375)), -0.7, places=6)
@@ -70,18 +88,20 @@ class DcTest(unittest.TestCase):
 
     def test_missing_file_fails(self):
         with self.assertRaises(dc.DcError):
-            dc.read_sweep("/nonexistent/dc.dat")
+            dc.read_staircase("/nonexistent/dc.dat")
 
     def test_short_sweep_fails(self):
         with self.assertRaises(dc.DcError):
-            dc.read_sweep(write(sweep()[:40]))
+            dc.read_staircase(write(staircase([sweep()] * 3 + [sweep()[:40]])))
+
+    def test_missing_sweep_fails(self):
+        with self.assertRaises(dc.DcError):
+            dc.read_staircase(write(staircase([sweep()] * 3)))
 
     def test_garbled_row_fails(self):
-        path = write(sweep())
-        with open(path, "a") as handle:
-            handle.write("65 0.6\n")
+        path = write(staircase([sweep()] * 4) + "7 0 65 0.6\n")
         with self.assertRaises(dc.DcError):
-            dc.read_sweep(path)
+            dc.read_staircase(path)
 
 
 if __name__ == "__main__":

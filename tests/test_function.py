@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import tempfile
 import unittest
@@ -79,6 +81,21 @@ class FunctionTest(unittest.TestCase):
         points = [(0, 0.0), (512, 2.0), (1023, 0.0)]
         with self.assertRaises(benchadc.BenchAdcError):
             function.inl_error({1: 100, 512: 100, 1023: 100}, points)
+
+    def test_printed_error_is_the_magnitude(self):
+        # Estimate 0.5 LSB against the case's 1.998: the signed error is -1.498, printed as 1.498
+        rows = (measurement(1, [250] * 4, 0) + measurement(512, [13037, 13037, 13038, 13038], 20)
+                + measurement(1023, [25800] * 4, 40))
+        case = os.path.join(os.path.dirname(__file__), "cases", "bench_adc_inl.txt")
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            os.environ["SIGNOFF_VDD"] = str(VDD)
+            status = function.main([case, write(rows)])
+        self.assertEqual(status, 0)
+        printed = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertEqual(printed["found"], "12")
+        self.assertAlmostEqual(float(printed["inl_estimate_lsb"]), 0.5, places=3)
+        self.assertAlmostEqual(float(printed["inl_error_lsb"]), 1.498, places=3)
 
     def test_too_many_pairs_fail(self):
         rows = measurement(1, [440] * 5, 0)

@@ -14,22 +14,31 @@ class DcError(ValueError):
     pass
 
 
-def read_sweep(path):
-    """Rows of (code, outp, outn) from a wrdata file of a DC sweep of the MSB code 0 to 64."""
+def read_staircase(path, sweeps=4):
+    """Rows of (code, outp, outn) for each sweep, from a wrdata file of v(sweep), v(code), v(outp),
+    v(outn) over a transient staircase. Each code's value is its last sample before the next code."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
         raise DcError(f"{path}: {error.strerror}") from None
-    rows = []
+    if not lines or len(lines[0].split()) != 5:
+        raise DcError(f"{path}: expected a header of time, v(sweep), v(code), v(outp), v(outn)")
+    last = {}
     for number, line in enumerate(lines[1:], 2):
         try:
-            code, outp, outn = (float(word) for word in line.split())
+            _, sweep, code, outp, outn = (float(word) for word in line.split())
         except ValueError:
-            raise DcError(f"{path}:{number}: expected code, v(outp), v(outn) in {line!r}") from None
-        rows.append((code, outp, outn))
-    if [round(code) for code, _, _ in rows] != list(range(CODES)):
-        raise DcError(f"{path}: the sweep does not run over codes 0 to {CODES - 1}")
-    return rows
+            raise DcError(f"{path}:{number}: expected five numbers in {line!r}") from None
+        if abs(sweep - round(sweep)) > 0.01 or abs(code - round(code)) > 0.01:
+            continue
+        last[(round(sweep), round(code))] = (float(round(code)), outp, outn)
+    result = []
+    for sweep in range(sweeps):
+        rows = [last.get((sweep, code)) for code in range(CODES)]
+        if None in rows:
+            raise DcError(f"{path}: sweep {sweep} lacks code {rows.index(None)}")
+        result.append(rows)
+    return result
 
 
 def common_mode_error(sweeps):
@@ -60,8 +69,8 @@ def transfer_nonlinearity(rows, span):
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        print("usage: python3 -m dsmeas.dc F0D0 F0D1 F1D0 F1D1 (wrdata files, the first with fine and dither low)",
+    if len(arguments) != 1:
+        print("usage: python3 -m dsmeas.dc WRDATA (four staircases, the first with fine and dither low)",
               file=sys.stderr)
         return 2
     try:
@@ -71,7 +80,7 @@ def main(arguments):
         print("dc: SIGNOFF_UPPER must be 0 or 1", file=sys.stderr)
         return 1
     try:
-        sweeps = [read_sweep(path) for path in arguments]
+        sweeps = read_staircase(arguments[0])
         error = common_mode_error(sweeps)
         bend = max((transfer_nonlinearity(rows, span) for rows in sweeps), key=abs)
     except DcError as problem:

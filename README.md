@@ -1,0 +1,108 @@
+# Dryspan
+
+Dryspan is an on-chip stimulus for the linearity self-test of a 10-bit ADC, on IHP SG13G2 at
+1.2 V. A current-steering DAC drives a fully differential transimpedance stage, and a small
+controller binary-searches, for a preset code k, the DAC code that sits just below the ADC's
+transition T_k. The 64-unit thermometer array is rotated through 8 evenly spaced start points
+(deterministic dynamic element matching, DDEM) and shifted by 8 dither levels, and the codes
+found are summed. The sum estimates T_k, and the tester takes INL_k from the sums of k, 1 and
+1023 by the endpoint fit. The method follows "High-Resolution ADC Linearity Testing Using a
+Fully Digital-Compatible BIST Strategy" (IEEE Transactions on Instrumentation and Measurement,
+2009), Sections III and IV.
+
+```
+ IREF 1 uA --> ds_bias -- VBP, VBPC --+--> ds_msb_array (64) ---+
+                |  sinks I_A/2 at      +--> ds_fine_array -------+--> SUMP --> (+) ds_ota --> OUTP --+ 2 pF
+                |  SUMP and SUMN       +--> ds_dither_array -----+--> SUMN --> (-)        --> OUTN --+ each
+                +--> ds_vcm -- VCM --> ds_ota common-mode loop
+                     ds_feedback: Rf from OUTN to SUMP and from OUTP to SUMN, halved when RANGE = 0
+
+ CLK, EN, RANGE, QUICK, K[9:0] --> ds_controller <-- ADC_CODE[9:0] (sampled on CLK, latency L)
+                                    +--> T[63:0], F[5:0], D[2:0] to the arrays
+                                    +--> SUM[17:0], DONE, CLIP
+```
+
+A control bit at 1 steers its unit into SUMP, so OUTP - OUTN rises by 2 I_u Rf (10.94 mV on the
+upper range) for each unit moved. Every unit always flows into one summing node or the other, so
+the current into the stage is constant and the NMOS sinks take half of it from each node.
+
+## Results
+
+All figures below come from ngspice on the schematics (no layout is drawn yet), run by
+`signoff sim signoff/dryspan.toml BENCH --corner CORNER` on this commit's cells. The corners are
+tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32 V,
+125 C, low). Rows with samples use the kit's mismatch models with fixed seeds.
+
+RESULTS_TABLE
+
+The function bench runs the whole stimulus on transistors with the controller in d_cosim
+(Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC
+whose INL is typed into `tests/cases/bench_adc_inl.txt` (2.0 LSB endpoint-corrected at 512).
+Its CPU time is one ngspice thread.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| IREF | in | 1 uA reference current into the pin |
+| CLK | in | search clock, 50 kHz nominal; the period must be at least the settling time, and (2 + IDLE_CYCLES) periods must cover the 50 us bias start-up, so 8.4 us or more with the default IDLE_CYCLES = 4 |
+| EN | in | 1 powers the bias and the OTA; 0 powers them down and resets the controller at once |
+| RANGE | in | 1 selects the 0.7 V p-p range, 0 the 0.35 V p-p range |
+| QUICK | in | 1 runs configurations 0, 2, 4 and 6 with zero dither, 0 runs all 8 x 8 pairs |
+| K[9:0] | in | preset code k, 1 to 1023 |
+| ADC_CODE[9:0] | in | the ADC's code for the sample taken ADC_LATENCY cycles earlier on the rising edge of CLK |
+| OUTP, OUTN | out | differential stimulus, 0.6 V common mode, 2 pF load per side |
+| SUM[17:0] | out | sum of the codes d = 32 d_M + d_L of all pairs, valid while DONE |
+| DONE | out | every pair searched, and K, RANGE and QUICK still equal the values captured at the start |
+| CLIP | out | a search ended at the lowest or highest code of its MSB or fine range, or k = 0 |
+
+K, RANGE and QUICK must be held from the start of a measurement until DONE. A change drops DONE
+at once and restarts the measurement two clock edges later.
+
+## Controller
+
+Each pair (configuration j, dither level i) runs 6 MSB steps with the fine code held at 16, then
+6 fine steps. A step takes 1 + ADC_LATENCY cycles: the trial code is applied on a rising edge,
+the ADC samples on the next one, and the decision, keep the bit when ADC_CODE < k, is taken
+ADC_LATENCY cycles later. Configuration j starts the thermometer at unit 8j. A quick measurement
+takes 96 cycles at ADC_LATENCY = 1 (1.92 ms at 50 kHz) and a full one 1536 cycles. After the last
+pair the arrays park at mid-scale, which is a differential output of zero.
+
+| parameter | default | meaning |
+|---|---|---|
+| ADC_LATENCY | 1 | cycles from the ADC's sampling edge to the edge that reads its code |
+| IDLE_CYCLES | 4 | cycles after the reset synchroniser before the first trial |
+
+## Using it
+
+The project needs the `signoff` command of this machine: it is the sign-off of every row, and a
+run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that every
+failure is on the list `signoff/pending`. It also needs xschem, ngspice 45 with d_cosim, Icarus
+Verilog, Verilator, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Build the netlists, the controller and the bench data, then run the function bench at typical:
+
+    make all && signoff sim signoff/dryspan.toml function --corner tt
+
+Run the tests of the measurement code and the controller (the controller's testbench runs at
+ADC latencies 0, 1 and 2):
+
+    make test
+
+CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on every
+configuration in `signoff/` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | one schematic and symbol per block |
+| spice/ | ds_stimulus and dryspan, the SPICE levels above the cells |
+| rtl/ | ds_controller |
+| sim/ | the controller's wrapper for ngspice's d_cosim |
+| benches/ | one ngspice deck per bench |
+| tools/dsmeas/ | measurement code that turns a bench's data into its figures |
+| tests/ | tests of the measurement code and the controller; `tests/cases/` holds the bench ADC's INL |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review, and a note for each design failure met |
