@@ -15,7 +15,8 @@ riref IREF 0 1g
 
 * clock and controls, 50 kHz, 5 ns edges
 vclk CLK 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
-ven EN 0 pwl(0 0 15u 0 15.005u {vdd})
+ven en_source 0 pwl(0 0 15u 0 15.005u {vdd})
+ren en_source EN 1k
 vrange RANGE 0 {vdd}
 vquick QUICK 0 {vdd}
 
@@ -78,5 +79,6 @@ tran 1u 6.6m
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
+rusage everything
 .endc
 .end

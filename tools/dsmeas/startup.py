@@ -109,7 +109,10 @@ def measure(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("startup: SIGNOFF_DIR is not set, so there is no run to read", file=sys.stderr)
+        return 1
     path = os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else FILE_NAME)
     try:
         figures = measure(path)
