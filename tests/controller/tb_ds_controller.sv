@@ -141,6 +141,19 @@ module tb_ds_controller;
         check(edges == 6, $sformatf("%s: first trial on edge %0d after EN, expected 6", label, edges));
     endtask
 
+    // One captured pin changed 1 ns after an edge while DONE is high: DONE must drop at once
+    task automatic change_after_edge(input string pin, input logic [9:0] value);
+        @(posedge clk);
+        #1;
+        if (pin == "K") k = value;
+        else if (pin == "RANGE") range_pin = value[0];
+        else quick = value[0];
+        #1;
+        check(!done, $sformatf("%s changed 1 ns after an edge: DONE still high", pin));
+        @(posedge clk);
+        check(!done, $sformatf("%s changed: DONE high at the next edge", pin));
+    endtask
+
     task automatic reenable_after_stop(input string label);
         logic finished;
         @(posedge clk);
@@ -183,31 +196,11 @@ module tb_ds_controller;
 
         // A change 1 ns after an edge drops DONE before the next edge
         measure(512, 1'b1, "before K change");
-        @(posedge clk);
-        #1;
-        k = 10'd513;
-        #1;
-        check(!done, "K changed 1 ns after an edge: DONE still high");
-        @(posedge clk);
-        check(!done, "K changed: DONE high at the next edge");
+        change_after_edge("K", 10'd513);
         measure(513, 1'b1, "after K change");
-
-        @(posedge clk);
-        #1;
-        range_pin = 1'b0;
-        #1;
-        check(!done, "RANGE changed 1 ns after an edge: DONE still high");
-        @(posedge clk);
-        check(!done, "RANGE changed: DONE high at the next edge");
+        change_after_edge("RANGE", 10'd0);
         measure(513, 1'b1, "after RANGE change");
-
-        @(posedge clk);
-        #1;
-        quick = 1'b0;
-        #1;
-        check(!done, "QUICK changed 1 ns after an edge: DONE still high");
-        @(posedge clk);
-        check(!done, "QUICK changed: DONE high at the next edge");
+        change_after_edge("QUICK", 10'd0);
         measure(513, 1'b0, "after QUICK change");
         range_pin = 1'b1;
         quick = 1'b1;

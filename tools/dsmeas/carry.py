@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from dsmeas.rundata import run_file
 from dsmeas.unit import read_table, slot_levels
 
 CODES = (0, 31, 32, 63)
@@ -32,10 +33,9 @@ def carry_figures(fine_p, fine_n, msb_p, msb_n):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("SIGNOFF_DIR is not set")
-    table = read_table(os.path.join(folder, "carry.dat"))
+    table = read_table(run_file("carry.dat"))
     levels = [slot_levels(table["time"], table[name], len(CODES))
               for name in ("i(vfinep)", "i(vfinen)", "i(vmsbp)", "i(vmsbn)")]
     error_lsb, span_error_pct = carry_figures(*levels)

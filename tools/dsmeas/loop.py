@@ -8,10 +8,11 @@ the first frequency where |T| falls through 1.
 """
 
 import math
-import os
 import sys
 
 import numpy as np
+
+from dsmeas.rundata import load_numbers, run_file
 
 
 class LoopError(Exception):
@@ -19,18 +20,10 @@ class LoopError(Exception):
 
 
 def read_loop(path):
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise LoopError(f"{path}: cannot read loop gain ({error})") from error
-    if data.shape[0] < 3 or data.shape[1] < 3:
-        raise LoopError(f"{path}: expected columns frequency, real, imaginary")
+    path = run_file(path)
+    data = load_numbers(path, 3, 3, LoopError, "frequency, real and imaginary loop gain")
     frequency = data[:, 0]
     gain = data[:, 1] + 1j * data[:, 2]
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise LoopError(f"{path}: non-finite values")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise LoopError(f"{path}: frequencies must be positive and rising")
     return frequency, gain

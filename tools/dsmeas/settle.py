@@ -10,10 +10,11 @@ that value. The longest settling time is printed.
     python3 -m dsmeas.settle NAME FILE
 """
 
-import os
 import sys
 
 import numpy as np
+
+from dsmeas.rundata import load_numbers, run_file
 
 BAND_FRACTION = 5e-4
 TAIL_FRACTION = 0.02
@@ -26,17 +27,9 @@ class SettleError(Exception):
 
 
 def read_waveform(path):
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SettleError(f"{path}: cannot read waveform ({error})") from error
-    if data.shape[0] < 10 or data.shape[1] < 6:
-        raise SettleError(f"{path}: expected time/output, time/control, time/full-scale columns")
+    path = run_file(path)
+    data = load_numbers(path, 10, 6, SettleError, "time/output, time/control, time/full-scale columns")
     time, output, control, full_scale = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    if not np.all(np.isfinite(data[:, :6])):
-        raise SettleError(f"{path}: non-finite values")
     if np.any(np.diff(time) < 0):
         raise SettleError(f"{path}: time is not rising")
     return time, output, control, full_scale

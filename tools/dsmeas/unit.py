@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from dsmeas.rundata import run_file
+
 UNITS = 64
 PERIOD = 1e-6
 WINDOW = (0.6e-6, 0.95e-6)
@@ -55,10 +57,9 @@ def sigma_pct(units):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("SIGNOFF_DIR is not set")
-    table = read_table(os.path.join(folder, "unit.dat"))
+    table = read_table(run_file("unit.dat"))
     units = unit_currents(table["time"], table["i(vsump)"])
     print(f"sigma_pct = {sigma_pct(units):.5g}")
     print(f"mean_na = {units.mean() * 1e9:.5g}")

@@ -40,6 +40,27 @@ The function bench runs the whole stimulus on transistors with the controller in
 whose INL is typed into `tests/cases/bench_adc_inl.txt` (2.0 LSB endpoint-corrected at 512).
 Its CPU time is one ngspice thread.
 
+## Design notes
+
+The unit source is a 2/16 um PMOS (32 um2, about 0.4% current sigma on the schematic) with a
+2/4 um cascode and a 2/0.25 um steering pair. The fine array feeds 18 unit-sized devices (6 in
+parallel by 3 in series) into a MOS ladder whose gates sit at VBPC, so the ladder is also the
+feed's cascode; its upper bits are built from 3 x 3 and 2 x 2 groups of one 6.5/13 um device,
+so every split is set by one geometry. ds_bias derives VBP and VBPC from a replica of 8 units
+in a self-biased wide-swing cascode. The replica's drain sits at VBP (0.48 to 0.85 V over the
+corners) rather than at VCM, so there is no replica amplifier and no second loop to stabilise.
+
+ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier senses a tap at
+0.7 V_BE, which keeps its 8/9 um input pair saturated at 1.08 V and -40 C. ds_ota is a folded
+cascode with a class-A second stage, Miller compensation with a nulling resistor, and common-mode
+feedback from a 250 kOhm rhigh sense into a differential-pair error amplifier. ds_feedback holds
+21.875 kOhm of rppd per side and switches a second equal resistor in for the lower range through
+a transmission gate at the summing-node end.
+
+Known shortfalls of this first cut are listed in `signoff/pending`. The largest is the fine
+span, about 0.75% above two MSB steps at tt against a budget of 0.27%, because the kit model
+gives a string of three unit devices 1.1% more current than one unit at the feed's V_SD.
+
 ## Pins
 
 | pin | direction | description |
