@@ -15,8 +15,11 @@ riref IREF 0 1g
 
 * clock and controls, 50 kHz, 5 ns edges
 vclk CLK 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
+* EN through 1 kOhm into its pad capacitance: with only gate capacitance on the pin, the
+* picosecond pole slowed the transient several times over
 ven en_source 0 pwl(0 0 15u 0 15.005u {vdd})
 ren en_source EN 1k
+cen EN 0 1p
 vrange RANGE 0 {vdd}
 vquick QUICK 0 {vdd}
 
