@@ -61,8 +61,9 @@ module tb_ds_controller;
 
     assign adc_code = (ADC_LATENCY == 0) ? 10'(code_now) : 10'(pipeline[(ADC_LATENCY == 0) ? 0 : ADC_LATENCY - 1]);
 
-    // Expected result: the largest code whose stimulus stays below T_k, pair by pair
-    function automatic int expected_pair(input int k_value, input int dither);
+    // Expected result: the largest code whose stimulus stays below T_k, pair by pair,
+    // returned as 64 d_M + d_L so that both halves can be taken apart again
+    function automatic int expected_search(input int k_value, input int dither);
         int msb, fine;
         msb = 0;
         for (int code = 1; code < 64; code++)
@@ -70,29 +71,26 @@ module tb_ds_controller;
         fine = 0;
         for (int code = 1; code < 64; code++)
             if (adc_of_units($itor(msb) + $itor(dither) + $itor(code) / 32.0) < k_value) fine = code;
-        return 32 * msb + fine;
+        return 64 * msb + fine;
     endfunction
 
     function automatic int expected_sum(input int k_value, input logic quick_mode);
-        int total;
+        int total, found;
         total = 0;
-        if (quick_mode) total = 4 * expected_pair(k_value, 0);
-        else for (int dither = 0; dither < 8; dither++) total += 8 * expected_pair(k_value, dither);
+        for (int dither = 0; dither < (quick_mode ? 1 : 8); dither++) begin
+            found = expected_search(k_value, dither);
+            total += (quick_mode ? 4 : 8) * (32 * (found / 64) + found % 64);
+        end
         return total;
     endfunction
 
     function automatic logic expected_clip(input int k_value, input logic quick_mode);
-        int msb, fine, last_dither;
+        int msb, fine;
         logic clipped;
         clipped = (k_value == 0);
-        last_dither = quick_mode ? 0 : 7;
-        for (int dither = 0; dither <= last_dither; dither++) begin
-            msb = 0;
-            for (int code = 1; code < 64; code++)
-                if (adc_of_units($itor(code) + $itor(dither) + 0.5) < k_value) msb = code;
-            fine = 0;
-            for (int code = 1; code < 64; code++)
-                if (adc_of_units($itor(msb) + $itor(dither) + $itor(code) / 32.0) < k_value) fine = code;
+        for (int dither = 0; dither < (quick_mode ? 1 : 8); dither++) begin
+            msb = expected_search(k_value, dither) / 64;
+            fine = expected_search(k_value, dither) % 64;
             if (msb == 0 || msb == 63 || fine == 0 || fine == 63) clipped = 1'b1;
         end
         return clipped;

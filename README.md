@@ -33,7 +33,23 @@ All figures below come from ngspice on the schematics (no layout is drawn yet), 
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32 V,
 125 C, low). Rows with samples use the kit's mismatch models with fixed seeds.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| function: searches found (of 12) | at least 12 | FUNC_FOUND_TT | FUNC_FOUND_SLOW | FUNC_FOUND_FAST |
+| function: mid-scale INL estimate error | at most 1.0 LSB | FUNC_INL_TT | FUNC_INL_SLOW | FUNC_INL_FAST |
+| function: CPU time of the run | about 20 min planned | FUNC_CPU_TT | FUNC_CPU_SLOW | FUNC_CPU_FAST |
+| dc: upper-range full scale | at least 0.55 V p-p | 0.697 | 0.731 | 0.651 |
+| dc: output common-mode error, both ranges | at most 25 mV | 0.32 | 0.67 | 0.26 |
+| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.003 | 0.002 | 0.14 (pending) |
+| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 1.06 | 8.60 | 1.00 |
+| loop: differential phase margin, both ranges | at least 55 deg | 76.1 | 81.8 | 69.8 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 84.0 | 87.2 | 78.8 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 69.0 | 68.2 | 75.6 |
+| startup: bias settled after EN | at most 50 us | 25.7 | 25.7 | 24.4 |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 101.3 | | |
+| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.045 | | |
+| carry: fine span against 2 MSB steps, 30 samples (project row) | within 0.27% | +0.52 to +0.96% (pending) | | |
+| unit: unit-current sigma, worst of 10 samples | at most 1% (extracted array) | 0.46 | | |
 
 The function bench runs the whole stimulus on transistors with the controller in d_cosim
 (Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC
