@@ -28,16 +28,17 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 
 ## Results
 
-All figures below come from ngspice on the schematics (no layout is drawn yet), run by
-`signoff sim signoff/dryspan.toml BENCH --corner CORNER` on this commit's cells. The corners are
-tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32 V,
-125 C, low). Rows with samples use the kit's mismatch models with fixed seeds.
+All figures below come from ngspice on the schematics (no layout is drawn yet), in the run of
+`.ci/run` on a clean clone of commit 0619656, whose `signoff run signoff/dryspan.toml` ended
+SIGNOFF OPEN, with 14 of its 23 spec items met and the other 9 on the pending list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and
+capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's mismatch
+models with fixed seeds. A figure under both ranges is the worse of the two.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function: searches found (of 12) | at least 12 | FUNC_FOUND_TT | FUNC_FOUND_SLOW | FUNC_FOUND_FAST |
-| function: mid-scale INL estimate error | at most 1.0 LSB | FUNC_INL_TT | FUNC_INL_SLOW | FUNC_INL_FAST |
-| function: CPU time of the run | about 20 min planned | FUNC_CPU_TT | FUNC_CPU_SLOW | FUNC_CPU_FAST |
+| function: searches found (of 12) | at least 12 | 12 | 12 | 12 |
+| function: mid-scale INL estimate error | at most 1.0 LSB | 0.26 | 0.17 | 0.28 |
+| function: CPU time of the run | about 20 min planned | 14.1 min | 13.6 min | 14.1 min |
 | dc: upper-range full scale | at least 0.55 V p-p | 0.697 | 0.731 | 0.651 |
 | dc: output common-mode error, both ranges | at most 25 mV | 0.32 | 0.67 | 0.26 |
 | dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.003 | 0.002 | 0.14 (pending) |
@@ -54,7 +55,13 @@ tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors high) and fa
 The function bench runs the whole stimulus on transistors with the controller in d_cosim
 (Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC
 whose INL is typed into `tests/cases/bench_adc_inl.txt` (2.0 LSB endpoint-corrected at 512).
-Its CPU time is one ngspice thread.
+Its CPU time is ngspice's own analysis time, on one thread. The whole sign-off run took 32
+minutes on 8 cores.
+
+The settle, dc and loop benches found their first operating point only through ngspice's
+transient fallback, which signoff notes. The loop bench sets node guesses of 0.6 V on the
+summing nodes and outputs to help it; the operating point that the AC runs linearise about
+has not been checked against a converged one.
 
 ## Design notes
 
