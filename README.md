@@ -30,9 +30,10 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 
 All figures below come from ngspice on the schematics (no layout is drawn yet), in the run of
 `.ci/run` on a clean clone of commit 0619656, whose `signoff run signoff/dryspan.toml` ended
-SIGNOFF OPEN, with 14 of its 23 spec items met and the other 9 on the pending list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and
-capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's mismatch
-models with fixed seeds. A figure under both ranges is the worse of the two.
+SIGNOFF OPEN, with 14 of its 23 spec items met and the other 9 on the pending list. The corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32
+V, 125 C, low). Rows with samples use the kit's mismatch models with fixed seeds. A figure under
+both ranges is the worse of the two.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
