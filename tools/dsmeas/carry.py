@@ -1,11 +1,10 @@
 """Fine-array carry error and span from the carry bench's transient."""
-import os
 import sys
 
 import numpy as np
 
-from dsmeas.rundata import run_file
-from dsmeas.unit import read_table, slot_levels
+from dsmeas.rundata import read_table, run_folder_file
+from dsmeas.unit import slot_levels
 
 CODES = (0, 31, 32, 63)
 UNITS = 64
@@ -33,9 +32,7 @@ def carry_figures(fine_p, fine_n, msb_p, msb_n):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise SystemExit("SIGNOFF_DIR is not set")
-    table = read_table(run_file("carry.dat"))
+    table = read_table(run_folder_file("carry.dat", ValueError))
     levels = [slot_levels(table["time"], table[name], len(CODES))
               for name in ("i(vfinep)", "i(vfinen)", "i(vmsbp)", "i(vmsbn)")]
     error_lsb, span_error_pct = carry_figures(*levels)

@@ -12,6 +12,39 @@ def run_file(name):
     return name
 
 
+def run_folder_file(name, error):
+    """A file of this run's folder; without SIGNOFF_DIR there is no run to read, so error(message)."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise error("SIGNOFF_DIR is not set, so there is no run to read")
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
+
+
+def read_table(path, error=ValueError, min_rows=1):
+    """Columns by name of a wrdata file written with wr_singlescale and wr_vecnames (time first).
+    A missing file raises OSError; anything else wrong with it raises error(message)."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise error(f"{path}: no header with time first")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise error(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise error(f"{path}:{number}: not a number") from None
+    if len(rows) < min_rows:
+        raise error(f"{path}: too few samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path}: non-finite values")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
 def load_numbers(path, min_rows, min_columns, error, what):
     """A finite numeric table of at least min_rows x min_columns, or error(message)."""
     try:

@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+from dsmeas.rundata import read_table, run_folder_file
+
 FILE_NAME = "startup.dat"
 RELATIVE_BAND = 0.01
 ABSOLUTE_BAND = 2e-3
@@ -32,32 +34,13 @@ class MeasurementError(Exception):
 
 
 def read_wrdata(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of the run's wrdata file, with time rising."""
     if not os.path.exists(path):
         raise MeasurementError(f"{path}: missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise MeasurementError(f"{path}: no header with time first")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number") from None
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: too few samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    columns = read_table(path, MeasurementError, min_rows=3)
+    if np.any(np.diff(columns["time"]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return columns
 
 
 def enable_time(time, enable):
@@ -109,13 +92,8 @@ def measure(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup: SIGNOFF_DIR is not set, so there is no run to read", file=sys.stderr)
-        return 1
-    path = os.path.join(folder, sys.argv[1] if len(sys.argv) > 1 else FILE_NAME)
     try:
-        figures = measure(path)
+        figures = measure(run_folder_file(sys.argv[1] if len(sys.argv) > 1 else FILE_NAME, MeasurementError))
     except MeasurementError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

@@ -1,27 +1,13 @@
 """Unit-current mismatch of the 64-unit array from the unit bench's transient."""
-import os
 import sys
 
 import numpy as np
 
-from dsmeas.rundata import run_file
+from dsmeas.rundata import read_table, run_folder_file
 
 UNITS = 64
 PERIOD = 1e-6
 WINDOW = (0.6e-6, 0.95e-6)
-
-
-def read_table(path):
-    """Columns of a wrdata file with one time scale and a header line."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time" or not rows:
-        raise ValueError(f"{path}: no wrdata table")
-    data = np.array(rows, dtype=float)
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: {data.shape} does not match header {header}")
-    return {name: data[:, i] for i, name in enumerate(header)}
 
 
 def slot_levels(time, current, slots, period=PERIOD, window=WINDOW):
@@ -57,9 +43,7 @@ def sigma_pct(units):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise SystemExit("SIGNOFF_DIR is not set")
-    table = read_table(run_file("unit.dat"))
+    table = read_table(run_folder_file("unit.dat", ValueError))
     units = unit_currents(table["time"], table["i(vsump)"])
     print(f"sigma_pct = {sigma_pct(units):.5g}")
     print(f"mean_na = {units.mean() * 1e9:.5g}")
