@@ -6,7 +6,6 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 iref 0 iref 1u
 rref iref 0 1g
-vcm vcm 0 0.6
 viota iota 0 0.9
 vivcm ivcm 0 0.7
 
@@ -18,7 +17,7 @@ vmsbn msbn 0 0.6
 vsinkp sinkp 0 0.6
 vsinkn sinkn 0 0.6
 
-xbias vdd 0 en iref vcm vbp vbpc iota ivcm sinkp sinkn ds_bias
+xbias vdd 0 en iref vbp vbpc iota ivcm sinkp sinkn ds_bias
 xmsb vdd 0 vbp vbpc tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
 + msbp msbn ds_msb_array
 xfine vdd 0 vbp vbpc f0 f1 f2 f3 f4 f5 finep finen ds_fine_array

@@ -6,7 +6,7 @@
 + F0 F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN
 
 * references
-xbias VDD VSS EN IREF VCM VBP VBPC IOTA IVCM SUMP SUMN ds_bias
+xbias VDD VSS EN IREF VBP VBPC IOTA IVCM SUMP SUMN ds_bias
 xvcm VDD VSS EN IVCM VCM ds_vcm
 
 * current arrays

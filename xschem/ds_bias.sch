@@ -8,14 +8,12 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=IREF}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=VCM}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=VBP}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VBPC}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=IOTA}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=IVCM}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=SUMP}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=SUMN}
-T {VCM is not used by this self-biased replica} -300 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 0 {name=p12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -280 30 0 0 {name=p13 sig_type=std_logic lab=enb}

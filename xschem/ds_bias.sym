@@ -9,9 +9,9 @@ S {}
 E {}
 
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 210 {}
-L 4 60 210 -60 210 {}
-L 4 -60 210 -60 -10 {}
+L 4 60 -10 60 190 {}
+L 4 60 190 -60 190 {}
+L 4 -60 190 -60 -10 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 L 4 -80 0 -60 0 {}
 T {VDD} -55 -6 0 0 0.2 0.2 {}
@@ -24,26 +24,23 @@ T {EN} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=IREF dir=inout}
 L 4 -80 60 -60 60 {}
 T {IREF} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=VCM dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=VBP dir=out}
 L 4 -80 80 -60 80 {}
-T {VCM} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=VBP dir=out}
+T {VBP} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=VBPC dir=out}
 L 4 -80 100 -60 100 {}
-T {VBP} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=VBPC dir=out}
+T {VBPC} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=IOTA dir=inout}
 L 4 -80 120 -60 120 {}
-T {VBPC} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=IOTA dir=inout}
+T {IOTA} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=IVCM dir=inout}
 L 4 -80 140 -60 140 {}
-T {IOTA} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=IVCM dir=inout}
+T {IVCM} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=SUMP dir=inout}
 L 4 -80 160 -60 160 {}
-T {IVCM} -55 154 0 0 0.2 0.2 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=SUMP dir=inout}
+T {SUMP} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=SUMN dir=inout}
 L 4 -80 180 -60 180 {}
-T {SUMP} -55 174 0 0 0.2 0.2 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=SUMN dir=inout}
-L 4 -80 200 -60 200 {}
-T {SUMN} -55 194 0 0 0.2 0.2 {}
-T {@symname} -50 220 0 0 0.25 0.25 {}
+T {SUMN} -55 174 0 0 0.2 0.2 {}
+T {@symname} -50 200 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}
