@@ -47,9 +47,12 @@ build/rtl/ds_controller_cosim.vvp: rtl/ds_controller.sv sim/ds_controller_cosim.
 # Bench ADC transfer from its INL case
 bench: build/bench/bench_adc.spice
 
-build/bench/bench_adc.spice: tests/cases/bench_adc_inl.txt tools/dsmeas/benchadc.py
+# Case 0 is the bow, case 1 the missing code; the function bench's adc_case parameter picks one.
+ADC_CASES := tests/cases/bench_adc_inl.txt tests/cases/bench_adc_missing_code.txt
+
+build/bench/bench_adc.spice: $(ADC_CASES) tools/dsmeas/benchadc.py
 	@mkdir -p $(@D)
-	PYTHONPATH=tools $(PYTHON) -m dsmeas.benchadc $< $@
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.benchadc $@ $(ADC_CASES)
 
 # Tests of the measurement code and the controller
 test: bench

@@ -40,11 +40,27 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
 * Bench ADC
-* Upper range: 0.5 V p-p over 1024 codes. bench_adc_code maps the position in LSB to the code
-* axis through the inverse of k + INL(k), so the code is the number of transitions below the input.
-bposition position 0 v = (v(OUTP) - v(OUTN) + 0.25) / (0.5 / 1024)
-acode position code_axis bench_adc_code
-bcode code 0 v = min(max(floor(v(code_axis)), 0), 1023)
+* A master-slave track-and-hold takes OUTP - OUTN on the rising edge of CLK, so the quantizer
+* below sees a value that moves only just after each rising edge. Quantizing the live output
+* flipped the code bits between edges, and all ten at once where the output rested on a code
+* boundary, which stalled the transient. The two stages never track together.
+bdiff vdiff 0 v = v(OUTP) - v(OUTN)
+btrack1 0 held1 i = 5e-4 * (v(vdiff) - v(held1)) * max(0, min(1, (0.3 * {vdd} - v(CLK)) / (0.2 * {vdd})))
+chold1 held1 0 1p
+rhold1 held1 0 1e12
+btrack2 0 held2 i = 5e-4 * (v(held1) - v(held2)) * max(0, min(1, (v(CLK) - 0.7 * {vdd}) / (0.2 * {vdd})))
+chold2 held2 0 1p
+rhold2 held2 0 1e12
+
+* Upper range: 0.5 V p-p over 1024 codes. Each bench_adc_caseN maps the position in LSB to the
+* code axis through the inverse of k + INL(k) of its case, so the code is the number of
+* transitions below the input. adc_case picks the case; the data file records it.
+.param adc_case = 0
+vcase adc_case 0 {adc_case}
+bposition position 0 v = (v(held2) + 0.25) / (0.5 / 1024)
+acode0 position code_axis0 bench_adc_case0
+acode1 position code_axis1 bench_adc_case1
+bcode code 0 v = min(max(floor({adc_case} > 0.5 ? v(code_axis1) : v(code_axis0)), 0), 1023)
 bbit0 bit0 0 v = {vdd} * (floor(v(code) / 1) - 2 * floor(v(code) / 2))
 bbit1 bit1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
 bbit2 bit2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
@@ -55,33 +71,23 @@ bbit6 bit6 0 v = {vdd} * (floor(v(code) / 64) - 2 * floor(v(code) / 128))
 bbit7 bit7 0 v = {vdd} * (floor(v(code) / 128) - 2 * floor(v(code) / 256))
 bbit8 bit8 0 v = {vdd} * (floor(v(code) / 256) - 2 * floor(v(code) / 512))
 bbit9 bit9 0 v = {vdd} * (floor(v(code) / 512) - 2 * floor(v(code) / 1024))
+
+* Code out with one cycle of latency: the sample of edge n is on the pins shortly after edge n,
+* and the controller reads it on edge n + 1.
 abits [ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 ]
 + [ bit0_d bit1_d bit2_d bit3_d bit4_d bit5_d bit6_d bit7_d bit8_d bit9_d ] bench_level
-aclock [CLK] [clk_d] bench_level
 .model bench_level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-* Sampled on the rising edge of CLK, one cycle of latency
-asample0 bit0_d clk_d null null adc0_d null bench_sample
-asample1 bit1_d clk_d null null adc1_d null bench_sample
-asample2 bit2_d clk_d null null adc2_d null bench_sample
-asample3 bit3_d clk_d null null adc3_d null bench_sample
-asample4 bit4_d clk_d null null adc4_d null bench_sample
-asample5 bit5_d clk_d null null adc5_d null bench_sample
-asample6 bit6_d clk_d null null adc6_d null bench_sample
-asample7 bit7_d clk_d null null adc7_d null bench_sample
-asample8 bit8_d clk_d null null adc8_d null bench_sample
-asample9 bit9_d clk_d null null adc9_d null bench_sample
-.model bench_sample d_dff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n
-aadc [ adc0_d adc1_d adc2_d adc3_d adc4_d adc5_d adc6_d adc7_d adc8_d adc9_d ]
+aadc [ bit0_d bit1_d bit2_d bit3_d bit4_d bit5_d bit6_d bit7_d bit8_d bit9_d ]
 + [ ADC0 ADC1 ADC2 ADC3 ADC4 ADC5 ADC6 ADC7 ADC8 ADC9 ] bench_out
 .model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 .options method=gear reltol=1e-4
 .control
-save v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
+save v(adc_case) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
 tran 1u 6.6m
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
+wrdata function.dat v(adc_case) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
 rusage everything
 .endc
 .end

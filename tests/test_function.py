@@ -7,12 +7,12 @@ import unittest
 from dsmeas import benchadc, function
 
 VDD = 1.2
-NAMES = ["time"] + [f"v(k{bit})" for bit in range(10)] + [f"v(sum{bit})" for bit in range(18)] + ["v(done)", "v(clip)"]
+NAMES = ["time", "v(adc_case)"] + [f"v(k{bit})" for bit in range(10)] + [f"v(sum{bit})" for bit in range(18)] + ["v(done)", "v(clip)"]
 
 
-def row(time, k, total, done, clip):
+def row(time, k, total, done, clip, case=0):
     bits = [VDD * ((k >> bit) & 1) for bit in range(10)] + [VDD * ((total >> bit) & 1) for bit in range(18)]
-    return [time] + bits + [VDD * done, VDD * clip]
+    return [time, case] + bits + [VDD * done, VDD * clip]
 
 
 def write(rows, names=NAMES):
@@ -56,7 +56,7 @@ class FunctionTest(unittest.TestCase):
     def test_unsettled_rows_are_skipped(self):
         rows = measurement(1, [440] * 4, 0)
         half = row(0.5, 1, 0, 0, 0)
-        half[12] = VDD / 2
+        half[13] = VDD / 2
         rows.insert(1, half)
         self.assertEqual(len(function.read_logic(write(rows), VDD)), len(rows) - 1)
 
@@ -96,6 +96,39 @@ class FunctionTest(unittest.TestCase):
         self.assertEqual(printed["found"], "12")
         self.assertAlmostEqual(float(printed["inl_estimate_lsb"]), 0.5, places=3)
         self.assertAlmostEqual(float(printed["inl_error_lsb"]), 1.498, places=3)
+
+    def test_case_column_picks_the_case(self):
+        # The same sums against the missing-code case: its INL at 512 is -0.5 LSB, not the bow's 2
+        rows = (measurement(1, [250] * 4, 0) + measurement(512, [13037, 13037, 13038, 13038], 20)
+                + measurement(1023, [25800] * 4, 40))
+        rows = [values[:1] + [1] + values[2:] for values in rows]
+        cases = [os.path.join(os.path.dirname(__file__), "cases", name)
+                 for name in ("bench_adc_inl.txt", "bench_adc_missing_code.txt")]
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            os.environ["SIGNOFF_VDD"] = str(VDD)
+            status = function.main([*cases, write(rows)])
+        self.assertEqual(status, 0)
+        printed = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertEqual(printed["adc_case"], "1")
+        self.assertAlmostEqual(float(printed["inl_true_lsb"]), -0.5, delta=0.01)
+        self.assertAlmostEqual(float(printed["inl_error_lsb"]), 1.0, delta=0.01)
+
+    def test_case_outside_the_list_fails(self):
+        rows = [values[:1] + [2] + values[2:] for values in measurement(1, [440] * 4, 0)]
+        with self.assertRaises(function.FunctionError):
+            function.read_case(write(rows), 2)
+
+    def test_changing_case_fails(self):
+        rows = measurement(1, [440] * 4, 0)
+        rows[-1][1] = 1
+        with self.assertRaises(function.FunctionError):
+            function.read_case(write(rows), 2)
+
+    def test_missing_case_column_fails(self):
+        rows = [values[:1] + values[2:] for values in measurement(1, [440] * 4, 0)]
+        with self.assertRaises(function.FunctionError):
+            function.read_case(write(rows, NAMES[:1] + NAMES[2:]), 2)
 
     def test_too_many_pairs_fail(self):
         rows = measurement(1, [440] * 5, 0)

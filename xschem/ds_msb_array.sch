@@ -586,16 +586,3 @@ C {lab_pin.sym} 1320 1810 0 0 {name=p515 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1320 1830 0 0 {name=p516 sig_type=std_logic lab=T63}
 C {lab_pin.sym} 1320 1850 0 0 {name=p517 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 1320 1870 0 0 {name=p518 sig_type=std_logic lab=SUMN}
-T {estimated wire loads of the 8 x 8 array} -300 2050 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2150 0 0 {name=C1 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 0 2120 0 0 {name=p519 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 0 2180 0 0 {name=p520 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 2150 0 0 {name=C2 model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 100 2120 0 0 {name=p521 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 100 2180 0 0 {name=p522 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 2150 0 0 {name=C3 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 200 2120 0 0 {name=p523 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 200 2180 0 0 {name=p524 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 2150 0 0 {name=C4 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 300 2120 0 0 {name=p525 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 300 2180 0 0 {name=p526 sig_type=std_logic lab=VSS}

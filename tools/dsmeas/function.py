@@ -57,6 +57,32 @@ def read_logic(path, vdd):
     return rows
 
 
+def read_case(path, count):
+    """The bench ADC case that the run used, from its constant adc_case column."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise FunctionError(f"{path}: {error.strerror}") from None
+    names = [name.lower() for name in lines[0].split()] if lines else []
+    if "v(adc_case)" not in names and "adc_case" not in names:
+        raise FunctionError(f"{path}: no adc_case column, so the bench ADC's case is unknown")
+    index = names.index("v(adc_case)" if "v(adc_case)" in names else "adc_case")
+    values = set()
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values.add(float(words[index]))
+        except (IndexError, ValueError):
+            raise FunctionError(f"{path}:{number}: no adc_case value in {line!r}") from None
+    cases = {round(value) for value in values}
+    if len(cases) != 1 or any(abs(value - round(value)) > 1e-6 for value in values):
+        raise FunctionError(f"{path}: adc_case is not one whole number: {sorted(values)}")
+    case = cases.pop()
+    if not 0 <= case < count:
+        raise FunctionError(f"{path}: adc_case {case} names none of the {count} cases given")
+    return case
+
+
 def measurements(rows, pairs=PAIRS_QUICK):
     """For each stretch of constant K: the final SUM with DONE high, and the searches found.
 
@@ -84,17 +110,20 @@ def inl_error(sums, points, span=UPPER_SPAN):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 -m dsmeas.function INL_CASE WRDATA", file=sys.stderr)
+    if len(arguments) < 2:
+        print("usage: python3 -m dsmeas.function INL_CASE [INL_CASE ...] WRDATA", file=sys.stderr)
         return 2
+    cases, data = arguments[:-1], arguments[-1]
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         print("function: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        points = benchadc.read_inl(arguments[0])
-        stretches = [s for s in measurements(read_logic(arguments[1], vdd)) if s["k"] in KS]
+        case = read_case(data, len(cases))
+        points = benchadc.read_inl(cases[case])
+        print(f"adc_case = {case}")
+        stretches = [s for s in measurements(read_logic(data, vdd)) if s["k"] in KS]
         found = sum(max(s["found"] for s in stretches if s["k"] == k) for k in KS if any(s["k"] == k for s in stretches))
         print(f"found = {found}")
         sums = {}
