@@ -8,10 +8,10 @@ PYTHON ?= python3
 CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_array ds_dither_array ds_ota ds_feedback
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl bench test clean
+.PHONY: all netlist rtl bench test clean cm-seeds crossings
 .DELETE_ON_ERROR:
 
-all: netlist rtl bench
+all: netlist rtl bench layout
 
 # Schematics to SPICE
 # xschem needs ~/.xschem to exist, and a private undo store so that parallel runs do not collide.
@@ -37,6 +37,23 @@ build/netlist/ds_vcm_open.spice: build/netlist/ds_vcm.spice
 	@test $$(grep -c '^XM\(LO\|INN\) VGX ' $@.tmp) = 2 || { echo "$@: amplifier drains not found"; exit 1; }
 	@mv $@.tmp $@
 
+# Drawn array from the kit's devices; Magic prints the centroid of every class and group.
+# Magic reads stdin after a failed script, so it gets /dev/null and must leave a new GDS.
+.PHONY: layout picture
+layout: build/layout/ds_msb_array.gds
+
+build/layout/ds_msb_array.gds: layout/ds_msb_array.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > $(@D)/ds_msb_array.log 2>&1
+	@test -s $@ || { echo "$@: not written (see $(@D)/ds_msb_array.log)"; exit 1; }
+	@grep -E '^(centroid|unit) ' $(@D)/ds_msb_array.log
+
+picture: doc/ds_msb_array.png
+
+doc/ds_msb_array.png: build/layout/ds_msb_array.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
 # Controller for d_cosim
 rtl: build/rtl/ds_controller_cosim.vvp
 
@@ -54,6 +71,35 @@ build/bench/bench_adc.spice: $(ADC_CASES) tools/dsmeas/benchadc.py
 	@mkdir -p $(@D)
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.benchadc $@ $(ADC_CASES)
 
+# Control staircases of the dc and power benches
+bench: build/bench/dc_codes.spice build/bench/power_codes.spice
+
+build/bench/%_codes.spice: tools/dsmeas/stairs.py
+	@mkdir -p $(@D)
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.stairs $* $@
+
 # Tests of the measurement code and the controller
 test: bench
 	$(PYTHON) tests/run.py
+
+# Sweeps outside CI, recorded in doc/ with their failures
+
+# Output common mode over 30 fixed mismatch seeds at tt and slow, both ranges
+CM_SEEDS := 30
+cm-seeds: all
+	rm -rf build/sweeps/cm_seeds
+	-signoff sim signoff/dryspan.toml dc --corner tt,slow --samples $(CM_SEEDS) --out build/sweeps/cm_seeds
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.sweep seeds build/sweeps/cm_seeds/spec/dc cm_error_signed_mv 25 \
+	    doc/common_mode_seeds.md "make cm-seeds"
+
+# Short benches once at the crossings of sweeps/crossings.toml, without mismatch
+CROSSINGS := ff_lowv_hot,ss_bcs_cold,ff_wcs_hot,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := settle loop startup carry dc
+crossings: all
+	rm -rf build/sweeps/crossings
+	-for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        --out build/sweeps/crossings/$$bench; \
+	done
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.sweep crossings doc/crossings.md "make crossings" \
+	    $(CROSSING_BENCHES:%=build/sweeps/crossings/%/spec)

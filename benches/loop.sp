@@ -4,7 +4,7 @@ Dryspan transimpedance stage, differential and common-mode loop gain
 * taken from the closed-loop response of the sense node to the OTA's VCM input,
 * T = H / (1 - H), which holds because the error amplifier sees only VCM - VSNS.
 
-* supplies and controls
+* supplies, and controls at mid-scale (32 units, fine 16, dither 4), where the arrays park
 vdd VDD 0 {vdd}
 ven EN 0 {vdd}
 vrange RANGE 0 {upper*vdd}
@@ -81,7 +81,7 @@ vf4 F4 0 {vdd}
 vf5 F5 0 0
 vd0 D0 0 0
 vd1 D1 0 0
-vd2 D2 0 0
+vd2 D2 0 {vdd}
 
 * references and arrays
 xbias VDD 0 EN IREF VBP VBPC IOTA IVCM SUMP SUMN ds_bias
@@ -120,7 +120,20 @@ iinj 0 xvcmopen.vgx dc 0 ac 0
 .options method=gear reltol=1e-4
 
 .control
+* Every ac below finds this same point again. It is printed and written out, and compared
+* with the end of a short transient from it at the end of this block. The measurement fails
+* unless the two agree, the outputs sit together at VCM and the summing nodes together near
+* it, as they must at mid-scale.
+* At slow, gmin and source stepping fail, and ngspice's fallback transient of 10 us stopped
+* with VCM still 2.6 mV high, so the fallback runs for 300 us, well past the start-up.
+optran 1 1 1 100n 300u 0
 op
+print v(outp) v(outn) v(sump) v(sumn) v(vcm)
+set wr_vecnames
+set wr_singlescale
+wrdata op.dat v(outp) v(outn) v(sump) v(sumn) v(vcm)
+unset wr_vecnames
+unset wr_singlescale
 
 * differential voltage injection
 alter @vzp[acmag] = 0.5
@@ -160,5 +173,11 @@ ac dec 40 10 1g
 let tvi = -(1 + i(vprobe)) / i(vprobe)
 let tvcm = (ac4.tvv * tvi - 1) / (ac4.tvv + tvi + 2)
 wrdata vcm.dat tvcm
+
+* settled state, after every AC run
+tran 0.1u 50u
+set wr_vecnames
+set wr_singlescale
+wrdata settled.dat v(outp) v(outn) v(sump) v(sumn) v(vcm)
 .endc
 .end

@@ -1,5 +1,7 @@
+import os
 import tempfile
 import unittest
+from unittest import mock
 
 from dsmeas import dc
 
@@ -14,10 +16,11 @@ def sweep(step=0.0109375, common=0.6, bow=None):
 
 
 def staircase(sweeps, settle=None):
-    """wrdata text of the transient staircase: for each code an unsettled sample, then the final one."""
+    """wrdata text of the transient staircase: for each code an unsettled sample, then the final one.
+    Odd sweeps run down the codes, as in the bench."""
     lines, time = ["time v(sweep) v(code) v(outp) v(outn)"], 0.0
     for index, rows in enumerate(sweeps):
-        for code, outp, outn in rows:
+        for code, outp, outn in (reversed(rows) if index % 2 else rows):
             for value in ((0.0, 1.2), (outp, outn)):
                 time += 1e-6
                 lines.append(f"{time:.9g} {index} {code} {value[0]:.9g} {value[1]:.9g}")
@@ -34,14 +37,19 @@ def write(text):
 
 class DcTest(unittest.TestCase):
     def test_full_scale_of_the_upper_range(self):
-        sweeps = dc.read_staircase(write(staircase([sweep()] * 4)))
-        self.assertEqual(len(sweeps), 4)
+        sweeps = dc.read_staircase(write(staircase([sweep()] * 2)))
+        self.assertEqual(len(sweeps), 2)
         self.assertAlmostEqual(dc.full_scale(sweeps[0]), 0.7, places=6)
 
     def test_each_code_takes_its_last_sample(self):
-        sweeps = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61), sweep(), sweep()])))
+        sweeps = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61)])))
         self.assertAlmostEqual(dc.common_mode_error(sweeps), 0.01, places=9)
-        self.assertEqual([len(rows) for rows in sweeps], [65] * 4)
+        self.assertEqual([len(rows) for rows in sweeps], [65] * 2)
+
+    def test_downward_sweep_keeps_code_order(self):
+        sweeps = dc.read_staircase(write(staircase([sweep(), sweep(step=0.005)])))
+        self.assertEqual([row[0] for row in sweeps[1]], [float(code) for code in range(65)])
+        self.assertAlmostEqual(dc.full_scale(sweeps[1]), 0.32, places=6)
 
     def test_inverted_output_reads_negative(self):
         self.assertAlmostEqual(dc.full_scale(sweep(step=-0.0109375)), -0.7, places=6)
@@ -92,16 +100,36 @@ class DcTest(unittest.TestCase):
 
     def test_short_sweep_fails(self):
         with self.assertRaises(dc.DcError):
-            dc.read_staircase(write(staircase([sweep()] * 3 + [sweep()[:40]])))
+            dc.read_staircase(write(staircase([sweep(), sweep()[:40]])))
 
     def test_missing_sweep_fails(self):
         with self.assertRaises(dc.DcError):
-            dc.read_staircase(write(staircase([sweep()] * 3)))
+            dc.read_staircase(write(staircase([sweep()])))
 
     def test_garbled_row_fails(self):
-        path = write(staircase([sweep()] * 4) + "7 0 65 0.6\n")
+        path = write(staircase([sweep()] * 2) + "7 0 65 0.6\n")
         with self.assertRaises(dc.DcError):
             dc.read_staircase(path)
+
+
+class UpperTest(unittest.TestCase):
+    def test_upper_written_as_integer_or_real(self):
+        for text, span in (("1", 0.5), ("1.0", 0.5), ("0", 0.25), ("0.0", 0.25)):
+            self.assertEqual(dc.adc_span(text), span)
+
+    def test_other_values_fail(self):
+        for text in ("2", "0.5", "upper", "", "nan", None):
+            with self.assertRaises(dc.DcError):
+                dc.adc_span(text)
+
+    def test_command_line(self):
+        path = write(staircase([sweep()] * 2))
+        with mock.patch.dict(os.environ, {"SIGNOFF_UPPER": "1.0"}):
+            self.assertEqual(dc.main([path]), 0)
+        with mock.patch.dict(os.environ, {"SIGNOFF_UPPER": "0.5"}):
+            self.assertEqual(dc.main([path]), 1)
+        with mock.patch.dict(os.environ, {}, clear=True):
+            self.assertEqual(dc.main([path]), 1)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,23 @@ def write(path, frequency, gain):
     np.savetxt(path, np.column_stack([frequency, gain.real, gain.imag]))
 
 
+MID_SCALE = {"v(outp)": 0.6012, "v(outn)": 0.6008, "v(sump)": 0.5981, "v(sumn)": 0.5984, "v(vcm)": 0.6010}
+
+
+def write_point(folder, point=MID_SCALE, settled=MID_SCALE):
+    """op.dat as ngspice writes it after op (its first column is the plot's scale), and
+    settled.dat, a transient that ends at settled."""
+    names = list(loop.NODES)
+    with open(os.path.join(folder, "op.dat"), "w") as handle:
+        handle.write(" outp " + " ".join(names) + "\n")
+        handle.write(f" {point['v(outp)']} " + " ".join(str(point[name]) for name in names) + "\n")
+    with open(os.path.join(folder, "settled.dat"), "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for time in (0.0, 25e-6, 50e-6):
+            row = point if time == 0 else settled
+            handle.write(f"{time} " + " ".join(str(row[name]) for name in names) + "\n")
+
+
 class PhaseMarginTest(unittest.TestCase):
     def setUp(self):
         self.frequency = np.logspace(1, 9, 801)
@@ -63,6 +80,7 @@ class PhaseMarginTest(unittest.TestCase):
             good = os.path.join(folder, "good.dat")
             bad = os.path.join(folder, "bad.dat")
             write(good, self.frequency, two_pole(self.frequency, 1e4, 100.0, 1e6))
+            write_point(folder)
             with open(bad, "w") as handle:
                 handle.write("1 2 3\nnot numbers here\n")
             self.assertEqual(loop.main(["pm_a", good, "pm_b", good]), 0)
@@ -71,6 +89,55 @@ class PhaseMarginTest(unittest.TestCase):
             self.assertEqual(loop.main(["pm_a"]), 2)
             with self.assertRaises(loop.LoopError):
                 loop.read_loop(bad)
+
+
+class OperatingPointTest(unittest.TestCase):
+    def check(self, **changes):
+        point = dict(MID_SCALE)
+        for name, shift in changes.items():
+            point[f"v({name})"] += shift
+        loop.check_point(point, point)
+
+    def test_mid_scale_passes(self):
+        self.check()
+
+    def test_each_node_off_by_50_mv_fails(self):
+        for name in ("outp", "outn", "sump", "sumn", "vcm"):
+            with self.assertRaises(loop.LoopError):
+                self.check(**{name: 0.050})
+            with self.assertRaises(loop.LoopError):
+                self.check(**{name: -0.050})
+
+    def test_output_common_mode_within_its_budget_passes(self):
+        self.check(outp=-0.008, outn=-0.008)
+        with self.assertRaises(loop.LoopError):
+            self.check(outp=-0.012, outn=-0.012)
+
+    def test_summing_nodes_apart_fail(self):
+        self.check(sump=0.002)
+        with self.assertRaises(loop.LoopError):
+            self.check(sump=0.004)
+
+    def test_point_that_moves_in_the_transient_fails(self):
+        settled = dict(MID_SCALE, **{"v(outp)": MID_SCALE["v(outp)"] + 0.003})
+        with self.assertRaises(loop.LoopError):
+            loop.check_point(MID_SCALE, settled)
+
+    def test_command_line_needs_a_settled_point(self):
+        frequency = np.logspace(1, 9, 801)
+        with tempfile.TemporaryDirectory() as folder:
+            good = os.path.join(folder, "dm.dat")
+            write(good, frequency, two_pole(frequency, 1e4, 100.0, 1e6))
+            self.assertEqual(loop.main(["pm_a", good]), 1)
+            write_point(folder)
+            self.assertEqual(loop.main(["pm_a", good]), 0)
+            write_point(folder, dict(MID_SCALE, **{"v(sump)": 0.6481}))
+            self.assertEqual(loop.main(["pm_a", good]), 1)
+            write_point(folder, MID_SCALE, dict(MID_SCALE, **{"v(outn)": 0.5508}))
+            self.assertEqual(loop.main(["pm_a", good]), 1)
+            with open(os.path.join(folder, "op.dat"), "w") as handle:
+                handle.write(" outp v(outp) v(outn)\n 0.6 0.6 0.6\n")
+            self.assertEqual(loop.main(["pm_a", good]), 1)
 
 
 if __name__ == "__main__":

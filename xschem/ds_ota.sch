@@ -77,12 +77,12 @@ C {lab_pin.sym} 420 590 0 0 {name=l42 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 380 560 0 0 {name=l43 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 420 560 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {2 uA} 440 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MB4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=MB4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 690 0 0 {name=l45 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 420 750 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 720 0 0 {name=l47 sig_type=std_logic lab=VNC}
 C {lab_pin.sym} 420 720 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {long diode: cascode gate one Vdsat up} 440 760 0 0 0.2 0.2 {}
+T {long diode: cascode gate one Vdsat up, no higher, so that X1 can swing at 125 C} 440 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 920 0 0 {name=MB6 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 890 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 950 0 0 {name=l50 sig_type=std_logic lab=VPC}
@@ -169,13 +169,13 @@ C {lab_pin.sym} 1220 950 0 0 {name=l106 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1180 920 0 0 {name=l107 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 920 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {class-A output stage} 1560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML1 l=1u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML1 l=1u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 30 0 0 {name=l110 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1580 0 0 0 {name=l111 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 1620 0 0 0 {name=l112 sig_type=std_logic lab=VDD}
-T {20 uA: 10 uA into Rf and margin} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MD1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 uA: 10 uA into Rf, and the driver's gm held over the swing} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MD1 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l113 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1620 230 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 200 0 0 {name=l115 sig_type=std_logic lab=X1}
@@ -189,12 +189,12 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CC1 model=cap_cmim w=63u l=63u m=1
 C {lab_pin.sym} 1600 570 0 0 {name=l119 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1600 630 0 0 {name=l120 sig_type=std_logic lab=Z1}
 T {Miller, 6 pF} 1620 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=ML2 l=1u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=ML2 l=1u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 30 0 0 {name=l122 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1980 0 0 0 {name=l123 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 2020 0 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MD2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MD2 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l125 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2020 230 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 200 0 0 {name=l127 sig_type=std_logic lab=X2}

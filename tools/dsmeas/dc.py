@@ -14,7 +14,7 @@ class DcError(ValueError):
     pass
 
 
-def read_staircase(path, sweeps=4):
+def read_staircase(path, sweeps=2):
     """Rows of (code, outp, outn) for each sweep, from a wrdata file of v(sweep), v(code), v(outp),
     v(outn) over a transient staircase. Each code's value is its last sample before the next code."""
     try:
@@ -54,6 +54,19 @@ def full_scale(rows):
     return (rows[-1][1] - rows[-1][2]) - (rows[0][1] - rows[0][2])
 
 
+def adc_span(text):
+    """The ADC's span for SIGNOFF_UPPER, which may be written as 1 or 1.0 (and 0 or 0.0)."""
+    if text is None:
+        raise DcError("SIGNOFF_UPPER is not set")
+    try:
+        upper = float(text)
+    except ValueError:
+        raise DcError(f"SIGNOFF_UPPER must be 0 or 1, not {text!r}") from None
+    if upper not in ADC_SPAN:
+        raise DcError(f"SIGNOFF_UPPER must be 0 or 1, not {text!r}")
+    return ADC_SPAN[upper]
+
+
 def transfer_nonlinearity(rows, span):
     """Largest deviation of Vdiff from the line through the first and last codes inside the ADC's
     span, in ADC LSB. Without mismatch every unit is equal, so this is the I-to-V bend alone."""
@@ -70,16 +83,11 @@ def transfer_nonlinearity(rows, span):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: python3 -m dsmeas.dc WRDATA (four staircases, the first with fine and dither low)",
+        print("usage: python3 -m dsmeas.dc WRDATA (two staircases, the first with fine and dither low)",
               file=sys.stderr)
         return 2
     try:
-        upper = int(os.environ["SIGNOFF_UPPER"])
-        span = ADC_SPAN[upper]
-    except (KeyError, ValueError):
-        print("dc: SIGNOFF_UPPER must be 0 or 1", file=sys.stderr)
-        return 1
-    try:
+        span = adc_span(os.environ.get("SIGNOFF_UPPER"))
         sweeps = read_staircase(arguments[0])
         error = common_mode_error(sweeps)
         bend = max((transfer_nonlinearity(rows, span) for rows in sweeps), key=abs)
