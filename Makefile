@@ -88,7 +88,7 @@ test: bench
 CM_SEEDS := 30
 cm-seeds: all
 	rm -rf build/sweeps/cm_seeds
-	-signoff sim signoff/dryspan.toml dc --corner tt,slow --samples $(CM_SEEDS) --out build/sweeps/cm_seeds
+	-signoff sim signoff/dryspan.toml dc --corner tt,slow --samples $(CM_SEEDS) --at upper=0,1 --out build/sweeps/cm_seeds
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.sweep seeds build/sweeps/cm_seeds/spec/dc cm_error_signed_mv 25 \
 	    doc/common_mode_seeds.md "make cm-seeds"
 

@@ -72,12 +72,28 @@ bbit7 bit7 0 v = {vdd} * (floor(v(code) / 128) - 2 * floor(v(code) / 256))
 bbit8 bit8 0 v = {vdd} * (floor(v(code) / 256) - 2 * floor(v(code) / 512))
 bbit9 bit9 0 v = {vdd} * (floor(v(code) / 512) - 2 * floor(v(code) / 1024))
 
-* Code out with one cycle of latency: the sample of edge n is on the pins shortly after edge n,
-* and the controller reads it on edge n + 1.
+* Code out with one cycle of latency: the sample of rising edge n settles in the second stage
+* within nanoseconds, is latched on the falling edge, and the controller reads it on edge n + 1.
+* Driven straight onto the pins, every code that the second stage passed on its way drove
+* an analog edge into the whole circuit, which doubled the run time.
 abits [ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 ]
 + [ bit0_d bit1_d bit2_d bit3_d bit4_d bit5_d bit6_d bit7_d bit8_d bit9_d ] bench_level
+aclock [CLK] [clk_d] bench_level
 .model bench_level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-aadc [ bit0_d bit1_d bit2_d bit3_d bit4_d bit5_d bit6_d bit7_d bit8_d bit9_d ]
+aclockbar clk_d clkbar_d bench_invert
+.model bench_invert d_inverter rise_delay=1n fall_delay=1n
+alatch0 bit0_d clkbar_d null null adc0_d null bench_latch
+alatch1 bit1_d clkbar_d null null adc1_d null bench_latch
+alatch2 bit2_d clkbar_d null null adc2_d null bench_latch
+alatch3 bit3_d clkbar_d null null adc3_d null bench_latch
+alatch4 bit4_d clkbar_d null null adc4_d null bench_latch
+alatch5 bit5_d clkbar_d null null adc5_d null bench_latch
+alatch6 bit6_d clkbar_d null null adc6_d null bench_latch
+alatch7 bit7_d clkbar_d null null adc7_d null bench_latch
+alatch8 bit8_d clkbar_d null null adc8_d null bench_latch
+alatch9 bit9_d clkbar_d null null adc9_d null bench_latch
+.model bench_latch d_dff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n
+aadc [ adc0_d adc1_d adc2_d adc3_d adc4_d adc5_d adc6_d adc7_d adc8_d adc9_d ]
 + [ ADC0 ADC1 ADC2 ADC3 ADC4 ADC5 ADC6 ADC7 ADC8 ADC9 ] bench_out
 .model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

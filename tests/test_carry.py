@@ -53,6 +53,19 @@ class CarryTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             carry.carry_figures(fine_p[::-1], fine_n, msb_p, msb_n)
 
+    def test_total_moving_with_code_fails(self):
+        fine_p, fine_n, msb_p, msb_n = levels(STEP * 2.0 ** np.arange(6))
+        total = fine_p[0] + fine_n[0]
+        for change in (-0.005, 0.005):
+            lost = fine_n.copy()
+            lost[2] += change * total
+            with self.assertRaises(ValueError):
+                carry.carry_figures(fine_p, lost, msb_p, msb_n)
+        small = fine_n.copy()
+        small[1] += 2e-4 * total
+        _, span = carry.carry_figures(fine_p, small, msb_p, msb_n)
+        self.assertAlmostEqual(span, 0.005, places=4)
+
     def test_missing_levels_fail(self):
         fine_p, fine_n, msb_p, msb_n = levels(STEP * 2.0 ** np.arange(6))
         with self.assertRaises(ValueError):

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import tempfile
 import unittest
@@ -130,6 +132,20 @@ class UpperTest(unittest.TestCase):
             self.assertEqual(dc.main([path]), 1)
         with mock.patch.dict(os.environ, {}, clear=True):
             self.assertEqual(dc.main([path]), 1)
+
+    def test_collapsed_output_prints_common_mode_without_a_bend(self):
+        # Both outputs near 25 mV at every code, as with the common-mode loop inverted
+        flat = [(float(code), 0.025 - 1e-5 * code, 0.026) for code in range(65)]
+        path = write(staircase([flat] * 2))
+        output, errors = io.StringIO(), io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_UPPER": "1"}), \
+                contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            self.assertEqual(dc.main([path]), 0)
+        printed = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        self.assertAlmostEqual(float(printed["cm_error_signed_mv"]), -574.8, delta=0.1)
+        self.assertAlmostEqual(float(printed["fs_vpp"]), -0.00064, delta=1e-5)
+        self.assertNotIn("iv_inl_lsb", printed)
+        self.assertIn("no I-to-V bend", errors.getvalue())
 
 
 if __name__ == "__main__":

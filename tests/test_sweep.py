@@ -55,6 +55,13 @@ class SeedsTest(unittest.TestCase):
         self.assertIn("missed", text)
         self.assertIn("tt upper=0 seed 2: doAnalyses: TRAN:  Timestep too small", text)
 
+    def test_runs_without_mismatch_do_not_count(self):
+        runs = sweep.collect(make_runs([("tt_upper_1", 9.0), ("tt_upper_1_sample_1", 1.0)]))
+        text = sweep.seeds_report(runs, "cm_error_signed_mv", 25, "make cm-seeds")
+        self.assertIn("| tt upper=1 | 1 | 1 | +1.000 |", text)
+        with self.assertRaises(sweep.SweepError):
+            sweep.seeds_report(sweep.collect(make_runs([("tt_upper_1", 9.0)])), "cm_error_signed_mv", 25, "make")
+
     def test_garbled_figure_fails(self):
         root = make_runs([("tt_sample_1", 1.0)])
         with open(os.path.join(root, "tt_sample_1", "post.log"), "a") as handle:

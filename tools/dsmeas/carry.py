@@ -8,6 +8,8 @@ from dsmeas.unit import slot_levels
 
 CODES = (0, 31, 32, 63)
 UNITS = 64
+# the span is taken from the fine total, which every code must keep
+TOTAL_SPREAD = 1e-3
 
 
 def carry_figures(fine_p, fine_n, msb_p, msb_n):
@@ -22,8 +24,11 @@ def carry_figures(fine_p, fine_n, msb_p, msb_n):
     carry_step = fine_p[2] - fine_p[1]
     error_lsb = carry_step / mean_step - 1.0
 
-    # the fine total is code independent; the MSB array here keeps every unit in SUMN
-    fine_total = np.mean(fine_p + fine_n)
+    # the MSB array here keeps every unit in SUMN
+    totals = fine_p + fine_n
+    fine_total = np.mean(totals)
+    if fine_total <= 0 or np.ptp(totals) > TOTAL_SPREAD * fine_total:
+        raise ValueError(f"fine total moves with the code, so a bit's current leaves the summing nodes: {totals}")
     mean_unit = np.mean(msb_p + msb_n) / UNITS
     if mean_unit <= 0:
         raise ValueError(f"no MSB current: {msb_p + msb_n}")

@@ -90,17 +90,23 @@ def main(arguments):
         span = adc_span(os.environ.get("SIGNOFF_UPPER"))
         sweeps = read_staircase(arguments[0])
         error = common_mode_error(sweeps)
-        bend = max((transfer_nonlinearity(rows, span) for rows in sweeps), key=abs)
     except DcError as problem:
         print(f"dc: {problem}", file=sys.stderr)
         return 1
     print(f"cm_error_signed_mv = {error * 1e3:.3f}")
     print(f"cm_error_mv = {abs(error) * 1e3:.3f}")
     print(f"fs_vpp = {full_scale(sweeps[0]):.5f}")
+
+    # A transfer that does not rise has no bend. The common mode and full scale above still judge
+    # the broken circuit, and signoff reports the missing iv_inl_lsb as not measured.
+    try:
+        bend = max((transfer_nonlinearity(rows, span) for rows in sweeps), key=abs)
+    except DcError as problem:
+        print(f"dc: no I-to-V bend: {problem}", file=sys.stderr)
+        return 0
     print(f"iv_inl_signed_lsb = {bend:.4f}")
     print(f"iv_inl_lsb = {abs(bend):.4f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

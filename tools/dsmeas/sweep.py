@@ -112,13 +112,17 @@ def statistics(values):
 def seeds_report(runs, figure, limit, command):
     groups = {}
     for run in runs:
-        groups.setdefault(where(run), []).append(run)
+        if run["sample"] is not None:
+            groups.setdefault(where(run), []).append(run)
+    if not groups:
+        raise SweepError("no mismatch samples among the runs")
     lines = [
         f"# Output common mode over mismatch seeds",
         "",
-        f"Made by `{command}`, which runs the dc bench on the schematic over fixed mismatch seeds "
-        f"and reads `{figure}` from each run. The limit is {limit:g} mV of the output common mode "
-        "from 0.6 V over every code, the specification's.",
+        f"Made by `{command}`, which runs the dc bench over fixed mismatch seeds (seed N is sample N) "
+        "with the blocks as signoff/dryspan.toml simulates them, ds_msb_array extracted from its layout "
+        f"and the others schematic, and reads `{figure}` from each run. The limit is {limit:g} mV "
+        "of the output common mode from 0.6 V over every code, the specification's.",
         "",
         "| corner and range | runs | with a figure | worst (mV) | mean (mV) | sigma (mV) | worst seed | verdict |",
         "|---|---|---|---|---|---|---|---|",
@@ -148,9 +152,11 @@ def crossings_report(spec_dirs, command):
     lines = [
         "# Crossings",
         "",
-        f"Made by `{command}`, which runs the short benches once on the schematic, without "
+        f"Made by `{command}`, which runs the short benches once without "
         "mismatch, at crossings of process, supply, temperature and passives that the locked corners "
-        "do not cover. Every figure that each run printed is listed, and every run that printed none.",
+        "do not cover, with the blocks as signoff/dryspan.toml simulates them (ds_msb_array extracted "
+        "from its layout, the others schematic). Every figure that each run printed is listed, and "
+        "every run that printed none.",
         "",
     ]
     for spec_dir in spec_dirs:
