@@ -84,21 +84,22 @@ test: bench
 
 # Sweeps outside CI, recorded in doc/ with their failures
 
-# Output common mode over 30 fixed mismatch seeds at tt and slow, both ranges
+# Output common mode over 30 fixed mismatch seeds at tt and slow, both ranges, on the schematics
 CM_SEEDS := 30
 cm-seeds: all
 	rm -rf build/sweeps/cm_seeds
-	-signoff sim signoff/dryspan.toml dc --corner tt,slow --samples $(CM_SEEDS) --at upper=0,1 --out build/sweeps/cm_seeds
+	-signoff sim signoff/dryspan.toml dc --corner tt,slow --samples $(CM_SEEDS) --at upper=0,1 --schematic \
+	    --out build/sweeps/cm_seeds
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.sweep seeds build/sweeps/cm_seeds/spec/dc cm_error_signed_mv 25 \
 	    doc/common_mode_seeds.md "make cm-seeds"
 
-# Short benches once at the crossings of sweeps/crossings.toml, without mismatch
+# Short benches once at the crossings of sweeps/crossings.toml, without mismatch, on the schematics
 CROSSINGS := ff_lowv_hot,ss_bcs_cold,ff_wcs_hot,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSING_BENCHES := settle loop startup carry dc
 crossings: all
 	rm -rf build/sweeps/crossings
 	-for bench in $(CROSSING_BENCHES); do \
-	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --schematic \
 	        --out build/sweeps/crossings/$$bench; \
 	done
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.sweep crossings doc/crossings.md "make crossings" \

@@ -58,9 +58,7 @@ rhold2 held2 0 1e12
 .param adc_case = 0
 vcase adc_case 0 {adc_case}
 bposition position 0 v = (v(held2) + 0.25) / (0.5 / 1024)
-acode0 position code_axis0 bench_adc_case0
-acode1 position code_axis1 bench_adc_case1
-bcode code 0 v = min(max(floor({adc_case} > 0.5 ? v(code_axis1) : v(code_axis0)), 0), 1023)
+bcode code 0 v = min(max(floor({adc_case} > 0.5 ? bench_adc_case1(v(position)) : bench_adc_case0(v(position))), 0), 1023)
 bbit0 bit0 0 v = {vdd} * (floor(v(code) / 1) - 2 * floor(v(code) / 2))
 bbit1 bit1 0 v = {vdd} * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
 bbit2 bit2 0 v = {vdd} * (floor(v(code) / 4) - 2 * floor(v(code) / 8))

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed twice by readers who had no part in it, working concrete cases by hand
 calculation. Every finding below was accepted. The first review's findings are R1 to R9 and the
-second's are S1 to S5. No requirement was eased for any of them.
+second's are S1 to S5. The first working circuit was then reviewed from its netlists, benches and
+a few short runs outside the locked corners (D1 to D7), and the revised plan once more (E1 to E5;
+E2, E4 and E5 belong to the model and the logic bench, which are not built yet). No requirement
+was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +59,8 @@ second's are S1 to S5. No requirement was eased for any of them.
      - A fine array fed by two unit cells has a span error of 1.3 to 2.1% at 3 sigma, a sawtooth
        of up to 0.24 LSB that DDEM and dither do not remove.
      - Misses the model row's margin
-     - The feed is 18 unit devices (6 parallel by 3 series) at the array centroid.
+     - The feed was 18 unit devices (6 parallel by 3 series). D1 and E1 replaced it with two
+       single unit devices.
      - carry bench prints span_error_pct on each of its 30 samples; the model bench comes later.
    * - R7
      - The accuracy budget summed to 0.59 LSB.
@@ -74,8 +78,9 @@ second's are S1 to S5. No requirement was eased for any of them.
      - With bit 5 a unit cell and bits 0 to 4 from another, the carry error is 0.37 fine step
        sigma.
      - Misses fine_carry
-     - MOS divider whose top split uses elements of 760 um2, built from one device geometry.
-     - carry bench, 30 samples.
+     - A MOS divider built from one device geometry. Since D1 it is 64 equal 0.5/40 um elements,
+       of which bit k takes 2^k.
+     - carry bench, 30 samples: sigma 0.059 fine step (fine_carry).
    * - S1
      - An OTA gain that falls from 60 dB at mid-scale to 44 dB at the ends bends the transfer by
        about 1 LSB in an odd S, which the INL check at k = 512 and the model's straight line both
@@ -116,3 +121,79 @@ second's are S1 to S5. No requirement was eased for any of them.
        until DONE.
      - Controller testbench writes K 1 ps before an edge and requires DONE low and then the new
        k's SUM.
+   * - D1
+     - The fine array failed at hot: without mismatch the span error read +0.76% at tt, +1.24% at
+       slow and +6.4% at fast, and the carry error -1.22 fine step at fast. Its divider took
+       about 35 nA of junction leakage from the n-well at ff, 125 C, and lost gate current to
+       VBPC at 27 C; the 3-series feed read 1.4% high at every corner.
+     - Misses the model row at hot; misses fine_span
+     - Feed of two single 2/16 um devices at a unit's drain voltage, split by 64 equal 0.5/40 um
+       elements with their gates at VBPC, so leakage and gate current divide with the bit
+       weights. Fed by an ideal 500 nA at ff, 1.32 V, 125 C it delivers 502.5 nA.
+     - carry bench without mismatch at every corner, project rows fine_span_corners (within
+       0.27%) and fine_carry_mean (within 0.05 fine step): -0.16, -0.09 and +0.16% and -0.0001,
+       +0.013 and -0.003 step at tt, slow and fast on the schematic. fine_span over 30 samples
+       stays pending (E1).
+   * - D2
+     - The I-to-V bend read 0.14 LSB at fast and 0.18 LSB at ff, 1.08 V, 125 C on the upper
+       range. The off range switch leaked a current that follows OUTN - SUMP, and the loop gain
+       fell at the ends of the swing.
+     - Misses the I-to-V budget at hot
+     - A T-switch whose middle node is held at VSS when off, so that the gate at the summing
+       node sees fixed voltages; a second stage at 30 uA per side with an 8/2 um driver, which
+       halves the first stage's swing. doc/failures/iv-bend-hot.md has the run that separated
+       the two causes.
+     - iv_nonlinearity at every corner on both ranges: 0.006 LSB at fast, 0.009 at ff, 1.08 V,
+       125 C (schematic).
+   * - D3
+     - The loop bench's AC analyses linearised about an operating point that nothing checked.
+     - Weakens a test
+     - The loop bench prints OUTP, OUTN, SUMP, SUMN and VCM, and its measurement gives no margin
+       unless the point agrees with the end of a transient within 2 mV and sits at mid-scale.
+       At slow the fallback transient had not settled the bandgap; it now runs 300 us.
+     - loop bench at every corner; ``tests/test_loop.py`` moves each node by 50 mV and must fail.
+   * - D4
+     - benches/dc.sp and benches/power.sp held about 600 lines of generated PWL sources with no
+       generator in the project.
+     - Weakens a test
+     - ``tools/dsmeas/stairs.py`` writes build/bench/dc_codes.spice and power_codes.spice, which
+       make builds and the decks include; each says that it is generated.
+     - make all from a clean clone; ``tests/test_stairs.py``.
+   * - D5
+     - ds_bias kept a VCM port that nothing inside used.
+     - Misleading
+     - Port removed; ds_stimulus and the benches follow. The dc measurement also accepts
+       SIGNOFF_UPPER written as 1.0.
+     - Reading of the netlist; ``tests/test_dc.py`` for the parameter.
+   * - D6
+     - The dc bench ran about 17 minutes on the upper range at tt and set the length of the sign-off
+       run.
+     - Weakens CI
+     - Two staircases instead of four (up with fine and dither low, down with both high), 5 us a
+       code: 740 us of transient instead of 1450 us, about half the time points.
+     - The sign-off run's wall time in the README.
+   * - D7
+     - The function bench's ADC quantized the live output, so its bits switched between clock
+       edges, and with a missing code at mid-scale the transient stopped with 'timestep too
+       small'.
+     - The function bench fails on a real ADC fault
+     - A master-slave track-and-hold samples the output on the rising edge of CLK, and the code
+       is latched onto the pins on the falling edge (doc/failures/bench-adc-live-quantizer.md).
+     - function bench with both cases of ``tests/cases``, the bow and the missing code 511, at
+       every corner (rows function_missing_code_found and function_missing_code_inl).
+   * - E1
+     - A feed of two unit devices has about 0.30% sigma, and a split of a larger feed keeps one
+       branch's error, so a static feed cannot hold 30 samples within 0.27%.
+     - Misses a budget
+     - The static feed was made free of systematic error (D1). Three recorded attempts
+       (doc/attempts/fine-span.md) miss the 30-sample row, the best with -0.55 to +0.25%;
+       the feed taken from the thermometer's next two units is the route, and it waits until
+       the whole specification stands.
+     - carry bench's span_error_pct over 30 samples (fine_span, pending); the model bench over 20
+       seeds at slow, once built.
+   * - E3
+     - No CI run measured the fine array at fast.
+     - Weakens a test
+     - Carry without mismatch at every corner (D1's rows); one model seed at tt and at fast comes
+       with the model.
+     - fine_span_corners and fine_carry_mean at tt, slow and fast.

@@ -61,19 +61,20 @@ def endpoint_inl(t_first, t_k, t_last, k):
 
 
 def spice_model(points, name="bench_adc_code"):
-    """XSPICE pwl from position u = (v + span/2) / LSB to the code axis: the inverse of k + INL(k).
+    """A function from position u = (v + span/2) / LSB to the code axis: the inverse of k + INL(k).
 
-    The pwl needs rising positions, so a missing code (two equal transitions) is written 0.001 LSB
-    wide, far below any step that the stimulus can make."""
+    pwl() needs rising positions, so a missing code (two equal transitions) is written 0.001 LSB
+    wide, far below any step that the stimulus can make. This is a B-source function rather than
+    an XSPICE pwl model, because the model cut the time step to fit its narrowest segment."""
     positions = []
     for k, inl in points:
         position = k + inl
         if positions and position <= positions[-1]:
             position = positions[-1] + MISSING_CODE_WIDTH
         positions.append(position)
-    x = " ".join(f"{position:.6f}" for position in positions)
-    y = " ".join(f"{k:.1f}" for k, _ in points)
-    return (f".model {name} pwl(x_array=[{x}]\n+ y_array=[{y}]\n+ input_domain=1e-4 fraction=FALSE)\n")
+    pairs = [f"{position:.6f}, {k:.1f}" for position, (k, _) in zip(positions, points)]
+    lines = [", ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return f".func {name}(x) {{pwl(x, " + ",\n+ ".join(lines) + ")}\n"
 
 
 def main(arguments):

@@ -119,9 +119,8 @@ def seeds_report(runs, figure, limit, command):
     lines = [
         f"# Output common mode over mismatch seeds",
         "",
-        f"Made by `{command}`, which runs the dc bench over fixed mismatch seeds (seed N is sample N) "
-        "with the blocks as signoff/dryspan.toml simulates them, ds_msb_array extracted from its layout "
-        f"and the others schematic, and reads `{figure}` from each run. The limit is {limit:g} mV "
+        f"Made by `{command}`, which runs the dc bench on the schematics over fixed mismatch seeds "
+        f"(seed N is sample N) and reads `{figure}` from each run. The limit is {limit:g} mV "
         "of the output common mode from 0.6 V over every code, the specification's.",
         "",
         "| corner and range | runs | with a figure | worst (mV) | mean (mV) | sigma (mV) | worst seed | verdict |",
@@ -152,11 +151,9 @@ def crossings_report(spec_dirs, command):
     lines = [
         "# Crossings",
         "",
-        f"Made by `{command}`, which runs the short benches once without "
+        f"Made by `{command}`, which runs the short benches once on the schematics without "
         "mismatch, at crossings of process, supply, temperature and passives that the locked corners "
-        "do not cover, with the blocks as signoff/dryspan.toml simulates them (ds_msb_array extracted "
-        "from its layout, the others schematic). Every figure that each run printed is listed, and "
-        "every run that printed none.",
+        "do not cover. Every figure that each run printed is listed, and every run that printed none.",
         "",
     ]
     for spec_dir in spec_dirs:

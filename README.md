@@ -66,24 +66,44 @@ has not been checked against a converged one.
 
 ## Design notes
 
-The unit source is a 2/16 um PMOS (32 um2, about 0.4% current sigma on the schematic) with a
-2/4 um cascode and a 2/0.25 um steering pair. The fine array feeds 18 unit-sized devices (6 in
-parallel by 3 in series) into a MOS ladder whose gates sit at VBPC, so the ladder is also the
-feed's cascode; its upper bits are built from 3 x 3 and 2 x 2 groups of one 6.5/13 um device,
-so every split is set by one geometry. ds_bias derives VBP and VBPC from a replica of 8 units
-in a self-biased wide-swing cascode. The replica's drain sits at VBP (0.48 to 0.85 V over the
-corners) rather than at VCM, so there is no replica amplifier and no second loop to stabilise.
+The unit source is a 2/16 um PMOS (32 um2, about 0.4% current sigma) with a 2/4 um cascode and a
+2/0.25 um steering pair. The fine array is fed by two single 2/16 um devices, the unit's own
+source, so that its total has no systematic error against two units. Its feed splits into 64
+equal 0.5/40 um elements whose gates sit at VBPC, so the elements are also the feed's cascode and
+hold it within 5 mV of a unit's source drain voltage. Bit k takes 2^k elements and the last one
+always goes to SUMN. Every element has the same diffusions and the same oxide, so junction
+leakage and gate current divide with the bit weights and leave the carry alone at 125 C.
+
+ds_bias derives VBP and VBPC from a replica of 8 units in a self-biased wide-swing cascode. The
+replica's drain sits at VBP (0.48 to 0.85 V over the corners) rather than at VCM, so there is no
+replica amplifier and no second loop to stabilise.
 
 ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier senses a tap at
 0.7 V_BE, which keeps its 8/9 um input pair saturated at 1.08 V and -40 C. ds_ota is a folded
-cascode with a class-A second stage, Miller compensation with a nulling resistor, and common-mode
-feedback from a 250 kOhm rhigh sense into a differential-pair error amplifier. ds_feedback holds
-21.875 kOhm of rppd per side and switches a second equal resistor in for the lower range through
-a transmission gate at the summing-node end.
+cascode with a class-A second stage at 30 uA per side (8/2 um driver), Miller compensation with
+a nulling resistor, and common-mode feedback from a 250 kOhm rhigh sense into a differential-pair
+error amplifier. ds_feedback holds 21.875 kOhm of rppd per side and switches a second equal
+resistor in for the lower range through a T-switch at the summing-node end. On the upper range
+the T-switch's middle node is held at VSS, so the gate at the summing node sees fixed voltages
+and its leakage at 125 C does not follow the output.
 
-Known shortfalls of this first cut are listed in `signoff/pending`. The largest is the fine
-span, about 0.75% above two MSB steps at tt against a budget of 0.27%, because the kit model
-gives a string of three unit devices 1.1% more current than one unit at the feed's V_SD.
+## Drawn array
+
+ds_msb_array is drawn by `layout/ds_msb_array.tcl`, a Magic script that `make layout` runs into
+`build/layout/ds_msb_array.gds`. One unit cell (23.0 x 8.6 um) is placed 64 times in an 8 x 8 grid
+inside a ring of dummy units, 236 x 91 um in all. Unit 8g + i sits at column g xor i and at row
+(2g in GF(8)) xor i, so each class of units with the same index modulo 8, and each group of 8
+consecutive units, has exactly one unit in every row and every column, and its centroid at the
+array's centre. The script prints the offset of every class and group, all zero. VBP and VBPC run
+along the rows on Metal2, SUMP and SUMN along both sides of each column on Metal3 with equal
+lengths, and the 64 control lines enter from the bottom edge. The fine and dither arrays are not
+drawn yet.
+
+![ds_msb_array](doc/ds_msb_array.png)
+
+`signoff/ds_msb_array.toml` signs the array off on its own: DRC, LVS, extraction and the unit
+currents of the extracted array over 10 samples. In `signoff/dryspan.toml` every bench simulates
+the extracted array with the other blocks as schematics.
 
 ## Pins
 
@@ -124,9 +144,10 @@ pair the arrays park at mid-scale, which is a differential output of zero.
 The project needs the `signoff` command of this machine: it is the sign-off of every row, and a
 run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that every
 failure is on the list `signoff/pending`. It also needs xschem, ngspice 45 with d_cosim, Icarus
-Verilog, Verilator, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
+Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-Build the netlists, the controller and the bench data, then run the function bench at typical:
+Build the netlists, the layout, the controller and the bench data, then run the function bench
+at typical:
 
     make all && signoff sim signoff/dryspan.toml function --corner tt
 
@@ -138,16 +159,24 @@ ADC latencies 0, 1 and 2):
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
+Two sweeps are too long for CI and are run by hand, and their results are committed with the
+failures among them: `make cm-seeds` runs the dc bench over 30 mismatch seeds at tt and slow on
+both ranges into `doc/common_mode_seeds.md`, and `make crossings` runs the settle, loop, startup,
+carry and dc benches once at the crossings of `sweeps/crossings.toml` into `doc/crossings.md`.
+`make picture` redraws `doc/ds_msb_array.png` from the layout.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | one schematic and symbol per block |
 | spice/ | ds_stimulus and dryspan, the SPICE levels above the cells |
+| layout/ | the Magic script that draws ds_msb_array, and the script of its picture |
 | rtl/ | ds_controller |
 | sim/ | the controller's wrapper for ngspice's d_cosim |
 | benches/ | one ngspice deck per bench |
 | tools/dsmeas/ | measurement code that turns a bench's data into its figures |
-| tests/ | tests of the measurement code and the controller; `tests/cases/` holds the bench ADC's INL |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review, and a note for each design failure met |
+| tests/ | tests of the measurement code and the controller; `tests/cases/` holds the bench ADC's INL cases, `tests/faults/` the planted faults |
+| signoff/ | the configurations, the locked limits and the pending list |
+| sweeps/ | the corners of the crossings, outside the sign-off |
+| doc/ | the design review, the sweeps' results, a note for each design failure met, and the attempts at a missed row |
