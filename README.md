@@ -28,41 +28,58 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 
 ## Results
 
-All figures below come from ngspice on the schematics (no layout is drawn yet), in the run of
-`.ci/run` on a clean clone of commit 0619656, whose `signoff run signoff/dryspan.toml` ended
-SIGNOFF OPEN, with 14 of its 23 spec items met and the other 9 on the pending list. The corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32
-V, 125 C, low). Rows with samples use the kit's mismatch models with fixed seeds. A figure under
-both ranges is the worse of the two.
+The figures below come from ngspice, in the run of `.ci/run` on a clean clone of commit a85e22c,
+whose `signoff run signoff/dryspan.toml` ended its spec group OPEN, with 19 of its 27 items met and
+the other 8 on the pending list. ds_msb_array is simulated as extracted from its layout and every
+other block as its schematic with estimated wire loads (signoff calls both "schematic" in a
+configuration of kind models). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's
+mismatch models with fixed seeds. A figure under both ranges is the worse of the two.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function: searches found (of 12) | at least 12 | 12 | 12 | 12 |
-| function: mid-scale INL estimate error | at most 1.0 LSB | 0.26 | 0.17 | 0.28 |
-| function: CPU time of the run | about 20 min planned | 14.1 min | 13.6 min | 14.1 min |
-| dc: upper-range full scale | at least 0.55 V p-p | 0.697 | 0.731 | 0.651 |
-| dc: output common-mode error, both ranges | at most 25 mV | 0.32 | 0.67 | 0.26 |
-| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.003 | 0.002 | 0.14 (pending) |
-| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 1.06 | 8.60 | 1.00 |
-| loop: differential phase margin, both ranges | at least 55 deg | 76.1 | 81.8 | 69.8 |
-| loop: common-mode phase margin, both ranges | at least 50 deg | 84.0 | 87.2 | 78.8 |
-| loop: bandgap loop phase margin (project row) | at least 50 deg | 69.0 | 68.2 | 75.6 |
-| startup: bias settled after EN | at most 50 us | 25.7 | 25.7 | 24.4 |
-| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 101.3 | | |
-| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.045 | | |
-| carry: fine span against 2 MSB steps, 30 samples (project row) | within 0.27% | +0.52 to +0.96% (pending) | | |
-| unit: unit-current sigma, worst of 10 samples | at most 1% (extracted array) | 0.46 | | |
+| function: searches found (of 12), bow and missing code | at least 12 | 12, 12 | 12, 12 | 12, 12 |
+| function: mid-scale INL estimate error, bow | at most 1.0 LSB | 0.25 | 0.17 | 0.29 |
+| function: mid-scale INL estimate error, missing code 511 | at most 1.0 LSB | 0.15 | 0.13 | 0.17 |
+| function: CPU time of one run, bow and missing code | | 20.9, 18.4 min | 20.4, 17.5 min | 20.8, 17.5 min |
+| dc: upper-range full scale | at least 0.55 V p-p | 0.698 | 0.731 | 0.655 |
+| dc: output common-mode error, both ranges | at most 25 mV | 3.9 | 3.1 | 5.6 |
+| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.020 | 0.008 | 0.021 |
+| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 6.4 | 6.4 | 6.9 |
+| loop: differential phase margin, both ranges | at least 55 deg | 88.6 | 94.0 | 82.8 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 90.7 | 94.2 | 86.6 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 69.0 | 65.9 | 75.6 |
+| startup: bias settled after EN | at most 50 us | 12.8 | 12.6 | 12.3 |
+| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.16 |
+| carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.013 | -0.002 |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 125.7 | | |
+| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.088 | | |
+| carry: fine span, 30 samples (project row) | within 0.27% | -0.47 to +0.25% (pending) | | |
+| unit: unit-current sigma of the extracted array, worst of 10 samples | at most 1% | 0.43 | | |
 
 The function bench runs the whole stimulus on transistors with the controller in d_cosim
-(Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC
-whose INL is typed into `tests/cases/bench_adc_inl.txt` (2.0 LSB endpoint-corrected at 512).
-Its CPU time is ngspice's own analysis time, on one thread. The whole sign-off run took 32
-minutes on 8 cores.
+(Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC with
+a known INL. Its two cases are typed into `tests/cases/`: a bow of 2.0 LSB at mid-scale, and a
+missing code 511 (INL +0.5 LSB below k = 512 and -0.5 LSB from it). Its CPU time is ngspice's own
+analysis time on one thread, with every core of the machine busy. The dc bench took 3.6 to 4.0
+minutes a run. The startup bench at slow ran for more than 15 minutes of CPU, and a copy of its
+deck crawled from 8 us on, with VCM still at 0.2 mV, while the bandgap started from zero current
+at -40 C. The sign-off run of dryspan took 38 minutes of wall time for
+its spec group on 8 cores.
 
-The settle, dc and loop benches found their first operating point only through ngspice's
-transient fallback, which signoff notes. The loop bench sets node guesses of 0.6 V on the
-summing nodes and outputs to help it; the operating point that the AC runs linearise about
-has not been checked against a converged one.
+With the array extracted, the I-to-V bend at tt read 0.020 LSB, where the same bench on the
+schematics had read 0.001 LSB (`doc/failures/iv-bend-hot.md`), and the settling time at slow
+5.6 and 6.4 us on the two ranges, where the schematics had read 1.1 and 4.4 us. Both stay within
+their rows. Without mismatch the extracted units spread by 0.12% (0.02% sigma, unit bench at tt),
+which a schematic of identical units cannot show. That spread is the likely source of the larger
+bend, but no run has separated it yet.
+
+The fine span over 30 samples stays open after three recorded attempts
+(`doc/attempts/fine-span.md`). The output common mode over 30 mismatch seeds, run by hand with
+`make cm-seeds`, reads -27.8 mV at its worst seed against 25 mV (`doc/common_mode_seeds.md`,
+`doc/attempts/common-mode-seeds.md`), and stands in the pending list. The crossings of process,
+supply, temperature and passives, run once with `make crossings`, met every row with every figure
+they gave (`doc/crossings.md`); two runs gave none and are listed too.
 
 ## Design notes
 
