@@ -29,8 +29,10 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 ## Results
 
 The figures below come from ngspice, in the run of `.ci/run` on a clean clone of commit a85e22c,
-whose `signoff run signoff/dryspan.toml` ended its spec group OPEN, with 19 of its 27 items met and
-the other 8 on the pending list. ds_msb_array is simulated as extracted from its layout and every
+whose `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with 19 of its 27 spec items met, the
+other 8 on the pending list, and the planted fault F1 caught by output_cm.
+`signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS: DRC clean, LVS matched, and the
+planted fault F3 caught by LVS. ds_msb_array is simulated as extracted from its layout and every
 other block as its schematic with estimated wire loads (signoff calls both "schematic" in a
 configuration of kind models). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's
@@ -64,8 +66,8 @@ missing code 511 (INL +0.5 LSB below k = 512 and -0.5 LSB from it). Its CPU time
 analysis time on one thread, with every core of the machine busy. The dc bench took 3.6 to 4.0
 minutes a run. The startup bench at slow ran for more than 15 minutes of CPU, and a copy of its
 deck crawled from 8 us on, with VCM still at 0.2 mV, while the bandgap started from zero current
-at -40 C. The sign-off run of dryspan took 38 minutes of wall time for
-its spec group on 8 cores.
+at -40 C. The spec group of the dryspan sign-off took 38 minutes of wall time on 8 cores, and the
+whole `.ci/run`, with F1 and the sign-off of ds_msb_array, 52 minutes.
 
 With the array extracted, the I-to-V bend at tt read 0.020 LSB, where the same bench on the
 schematics had read 0.001 LSB (`doc/failures/iv-bend-hot.md`), and the settling time at slow

@@ -15,3 +15,5 @@ The second attempt is the array now in `xschem/ds_fine_array.sch`. Its feed has 
 The third attempt was run as a copy of the carry bench with the fine array's netlist changed by hand, at the seeds of signoff's samples (1 to 30), and was not kept. Feeding four unit devices and splitting off half with equal elements brought the sigma down only to 0.18%, because the split keeps the mismatch of its own elements. The dumped elements also see about 0.6 V more drain voltage than the kept ones, and their extra current moved the mean to -0.37%. Without mismatch the span read -0.58% at slow and -1.31% at fast and 1.08 V.
 
 A sigma of about 0.1% with no systematic error would be needed to hold all 30 samples inside 0.27%. A static feed of unit devices reaches that only with some 18 of them and a split that adds no error of its own, which the kit's series strings and the element mismatch do not allow. The feed taken from the thermometer's next two units, which visits every unit once over the 64 pairs and cancels the span error in the full mode, is the remaining route. It changes the unit cell and the controller.
+
+In the clean-clone CI run of commit a85e22c, with ds_msb_array extracted from its layout, the second attempt's array read -0.47 to +0.25% over the same 30 samples (7 outside 0.27%), and the carry error a sigma of 0.088 fine step. The extracted array gives the mismatch generator another order of devices, so the samples are not the schematic run's.
