@@ -16,4 +16,4 @@ The third attempt was run as a copy of the carry bench with the fine array's net
 
 A sigma of about 0.1% with no systematic error would be needed to hold all 30 samples inside 0.27%. A static feed of unit devices reaches that only with some 18 of them and a split that adds no error of its own, which the kit's series strings and the element mismatch do not allow. The feed taken from the thermometer's next two units, which visits every unit once over the 64 pairs and cancels the span error in the full mode, is the remaining route. It changes the unit cell and the controller.
 
-In the clean-clone CI run of commit a85e22c, with ds_msb_array extracted from its layout, the second attempt's array read -0.47 to +0.25% over the same 30 samples (7 outside 0.27%), and the carry error a sigma of 0.088 fine step. The extracted array gives the mismatch generator another order of devices, so the samples are not the schematic run's.
+In the clean-clone CI run of commit a85e22c, with ds_msb_array extracted from its layout, the second attempt's array read -0.47 to +0.25% over the same 30 samples (7 outside 0.27%), and the carry error a sigma of 0.088 fine step. The extracted array changes which devices the mismatch draws go to, so these are most likely other samples than the schematic run's; no run has checked that.
