@@ -67,6 +67,21 @@ class PowerStepsTest(unittest.TestCase):
         self.assertEqual((state["F4"], state["D2"]), (1, 1))
 
 
+class UnitTest(unittest.TestCase):
+    def test_one_unit_a_slot(self):
+        steps, stop = stairs.unit_steps()
+        self.assertAlmostEqual(stop, 65e-6)
+        self.assertEqual([sum(state.values()) for _, state in steps], [0] + [1] * 64 + [0])
+        self.assertEqual(steps[8][1]["T7"], 1)
+        self.assertEqual(steps[8][0], 8e-6)
+
+    def test_sources_match_the_slots(self):
+        lines = stairs.unit_deck()
+        self.assertEqual(lines[0], "vt0 t0 0 pwl(0 0 1e-06 0 1.01e-06 {vdd} 2e-06 {vdd} 2.01e-06 0)")
+        self.assertEqual(lines[63], "vt63 t63 0 pwl(0 0 6.4e-05 0 6.401e-05 {vdd} 6.5e-05 {vdd} 6.501e-05 0)")
+        self.assertEqual(len(lines), 64)
+
+
 class CommandTest(unittest.TestCase):
     def test_first_line_says_generated(self):
         with tempfile.TemporaryDirectory() as folder:
