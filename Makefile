@@ -71,7 +71,7 @@ build/bench/bench_adc.spice: $(ADC_CASES) tools/dsmeas/benchadc.py
 	@mkdir -p $(@D)
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.benchadc $@ $(ADC_CASES)
 
-# Control staircases of the dc and power benches
+# Control sources of the dc, power and unit benches
 bench: build/bench/dc_codes.spice build/bench/power_codes.spice build/bench/unit_codes.spice
 
 build/bench/%_codes.spice: tools/dsmeas/stairs.py

@@ -108,5 +108,6 @@ def main(arguments):
     print(f"iv_inl_lsb = {abs(bend):.4f}")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -95,8 +95,7 @@ def last_error(log):
 
 
 def where(run):
-    text = run["corner"] + "".join(f" {name}={value:g}" for name, value in run["parameters"].items())
-    return text
+    return run["corner"] + "".join(f" {name}={value:g}" for name, value in run["parameters"].items())
 
 
 def statistics(values):
