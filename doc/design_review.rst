@@ -52,9 +52,11 @@ was eased for any of them.
      - The bandgap multiplies its amplifier offset by about 5, so a small input pair misses the
        25 mV common-mode row on real parts, and CI judges output_cm without mismatch.
      - Misses output_cm
-     - Amplifier input devices of 72 um2 (8/9 um) with N = 24 diodes.
-     - dc bench at every corner now; the 30-seed common-mode run at tt and slow comes with the
-       corner work and stands in the pending list.
+     - N = 24 diodes. The first design (8/9 um pair) missed at -27.8 mV over 30 seeds, so the
+       pair is now 16/16 um and the bandgap mirrors 12/24 um, and the OTA's common-mode path was
+       sized up too (doc/failures/common-mode-mismatch.md).
+     - dc bench at every corner in CI; `make cm-seeds` over 30 seeds at tt and slow, both ranges,
+       on the schematics: worst -10.4 mV (doc/common_mode_seeds.md).
    * - R6
      - A fine array fed by two unit cells has a span error of 1.3 to 2.1% at 3 sigma, a sawtooth
        of up to 0.24 LSB that DDEM and dither do not remove.

@@ -56,29 +56,29 @@ C {lab_pin.sym} 80 460 0 0 {name=l31 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 120 460 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {0.5 uA tail, VDS 0.15 V at 125 C} 160 450 0 0 0.15 0.15 {}
 T {error amplifier} 100 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MLD l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MLD l=24u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 -70 0 0 {name=l34 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 80 -100 0 0 {name=l35 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 120 -100 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {3/12 um: long load, small share of the offset} 160 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MLO l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6/24 um: long load, small share of the offset} 160 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MLO l=24u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -70 0 0 {name=l38 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 380 -100 0 0 {name=l39 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 420 -100 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MINP l=9u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MINP l=16u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l41 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 120 230 0 0 {name=l42 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 80 200 0 0 {name=l43 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 120 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {8/9 um: 72 um2 for offset} 160 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MINN l=9u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16/16 um: 256 um2, each mV of offset moves VCM by 5.8 mV} 160 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MINN l=16u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l45 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 420 230 0 0 {name=l46 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 200 0 0 {name=l47 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 420 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {8/9 um: 72 um2 for offset} 460 190 0 0 0.15 0.15 {}
+T {16/16 um: 256 um2, each mV of offset moves VCM by 5.8 mV} 460 190 0 0 0.15 0.15 {}
 T {bandgap core} 800 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MOFG l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l49 sig_type=std_logic lab=VDD}
@@ -86,18 +86,18 @@ C {lab_pin.sym} 720 -270 0 0 {name=l50 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 680 -300 0 0 {name=l51 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 720 -300 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {0.15/2 um: low leakage into VG} 760 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MA l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MA l=24u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -70 0 0 {name=l54 sig_type=std_logic lab=A}
 C {lab_pin.sym} 780 -100 0 0 {name=l55 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 820 -100 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {6/12 um: 72 um2 for mirror match, VSD 0.3 V at -40 C} 860 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MB l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12/24 um: 288 um2 for mirror match (MB moves VCM 6.8 mV/mV), VSD 0.3 V at -40 C} 860 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MB l=24u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -70 0 0 {name=l58 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1080 -100 0 0 {name=l59 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1120 -100 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MO l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MO l=24u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 -70 0 0 {name=l62 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1380 -100 0 0 {name=l63 sig_type=std_logic lab=VG}

@@ -78,10 +78,12 @@ bend, but no run has separated it yet.
 
 The fine span over 30 samples stays open after three recorded attempts
 (`doc/attempts/fine-span.md`). The output common mode over 30 mismatch seeds, run by hand with
-`make cm-seeds`, reads -27.8 mV at its worst seed against 25 mV (`doc/common_mode_seeds.md`,
-`doc/attempts/common-mode-seeds.md`), and stands in the pending list. The crossings of process,
-supply, temperature and passives, run once with `make crossings`, met every row with every figure
-they gave (`doc/crossings.md`); two runs gave none and are listed too.
+`make cm-seeds` on the schematics, reads -10.4 mV at its worst seed against 25 mV, with a sigma
+of 3.2 to 3.7 mV (`doc/common_mode_seeds.md`). The first design had missed it at -27.8 mV, and
+`doc/attempts/common-mode-seeds.md` tells how the mismatch was traced and sized out. The crossings of process,
+supply, temperature and passives, run once with `make crossings` on the schematics, gave every
+figure and met every row (`doc/crossings.md`). The bandgap loop's margin is the thinnest, 55.5
+degrees at fs, 1.32 V, -40 C.
 
 ## Design notes
 
@@ -98,13 +100,18 @@ replica's drain sits at VBP (0.48 to 0.85 V over the corners) rather than at VCM
 replica amplifier and no second loop to stabilise.
 
 ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier senses a tap at
-0.7 V_BE, which keeps its 8/9 um input pair saturated at 1.08 V and -40 C. ds_ota is a folded
+0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. ds_ota is a folded
 cascode with a class-A second stage at 30 uA per side (8/2 um driver), Miller compensation with
 a nulling resistor, and common-mode feedback from a 250 kOhm rhigh sense into a differential-pair
 error amplifier. ds_feedback holds 21.875 kOhm of rppd per side and switches a second equal
 resistor in for the lower range through a T-switch at the summing-node end. On the upper range
 the T-switch's middle node is held at VSS, so the gate at the summing node sees fixed voltages
 and its leakage at 125 C does not follow the output.
+
+The common mode is sized against mismatch. The bandgap multiplies its amplifier's offset by 5.8
+and its mirrors' by 5 to 7, so its pair is 16/16 um and its mirrors 12/24 um. The CMFB amplifier
+has diode loads and so little gain into the folded branches, so every NMOS on the OTA's VBN line
+is 4 um long, and the CMFB pair is 8/4 um (`doc/failures/common-mode-mismatch.md`).
 
 ## Drawn array
 

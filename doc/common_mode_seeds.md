@@ -4,9 +4,9 @@ Made by `make cm-seeds`, which runs the dc bench on the schematics over fixed mi
 
 | corner and range | runs | with a figure | worst (mV) | mean (mV) | sigma (mV) | worst seed | verdict |
 |---|---|---|---|---|---|---|---|
-| slow upper=0 | 30 | 30 | -27.047 | -4.925 | 9.146 | 16 | missed |
-| slow upper=1 | 30 | 30 | -27.363 | -5.297 | 9.613 | 16 | missed |
-| tt upper=0 | 30 | 30 | -27.652 | -5.820 | 9.068 | 16 | missed |
-| tt upper=1 | 30 | 30 | -27.833 | -6.064 | 9.505 | 16 | missed |
+| slow upper=0 | 30 | 30 | -10.082 | -2.597 | 3.333 | 16 | met |
+| slow upper=1 | 30 | 30 | -10.370 | -3.050 | 3.744 | 16 | met |
+| tt upper=0 | 30 | 30 | -9.632 | -2.471 | 3.236 | 16 | met |
+| tt upper=1 | 30 | 30 | -9.822 | -2.742 | 3.698 | 16 | met |
 
 Every run gave its figure.

@@ -6,75 +6,71 @@ Made by `make crossings`, which runs the short benches once on the schematics wi
 
 | corner | t_settle_us |
 |---|---|
-| ff_lowv_hot upper=0 | 1.069 |
-| ff_lowv_hot upper=1 | 5.2036 |
-| ff_wcs_hot upper=0 | 1.2772 |
-| ff_wcs_hot upper=1 | 1.4744 |
-| fs_cold upper=0 | 0.8914 |
-| fs_cold upper=1 | 1.1063 |
-| fs_hot upper=0 | 3.9725 |
-| fs_hot upper=1 | 7.106 |
-| sf_cold upper=0 | 0.9263 |
-| sf_cold upper=1 | 1.1442 |
-| sf_hot upper=0 | 3.8533 |
-| sf_hot upper=1 | 7.0582 |
-| ss_bcs_cold upper=0 | 0.8469 |
-| ss_bcs_cold upper=1 | 1.0208 |
+| ff_lowv_hot upper=0 | 1.0739 |
+| ff_lowv_hot upper=1 | 5.2232 |
+| ff_wcs_hot upper=0 | 1.281 |
+| ff_wcs_hot upper=1 | 1.4687 |
+| fs_cold upper=0 | 0.8545 |
+| fs_cold upper=1 | 1.0498 |
+| fs_hot upper=0 | 4.0345 |
+| fs_hot upper=1 | 7.1755 |
+| sf_cold upper=0 | 0.8724 |
+| sf_cold upper=1 | 1.0683 |
+| sf_hot upper=0 | 3.845 |
+| sf_hot upper=1 | 7.0556 |
+| ss_bcs_cold upper=0 | 0.7878 |
+| ss_bcs_cold upper=1 | 0.9531 |
 
 signoff's own table of the rows on settle at these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| settling to 0.05% of full scale after a 32-unit step into 2 pF per side | at most 20 | 7.106 | us | fs_hot upper=1 | 0.8469 | 7.106 | met on the schematic |
+| settling to 0.05% of full scale after a 32-unit step into 2 pF per side | at most 20 | 7.1755 | us | fs_hot upper=1 | 0.7878 | 7.1755 | met on the schematic |
 
 ## loop
 
 | corner | pm_cm_deg | pm_dm_deg | pm_vcm_deg |
 |---|---|---|---|
-| ff_lowv_hot upper=0 | 86.49 | 83.14 | 76.12 |
-| ff_lowv_hot upper=1 | 86.74 | 81.48 | 76.12 |
-| ff_wcs_hot upper=0 | 90.35 | 89.7 | 73.61 |
-| ff_wcs_hot upper=1 | 90.53 | 88.65 | 73.61 |
-| fs_cold upper=0 | 93.07 | 95.21 | 61.13 |
-| fs_cold upper=1 | 93.35 | 94.12 | 61.13 |
-| fs_hot upper=0 | 88.39 | 83.95 | 75.54 |
-| fs_hot upper=1 | 88.66 | 81.21 | 75.54 |
-| sf_cold upper=0 |  |  |  |
-| sf_cold upper=1 | 93 | 93.15 | 62.26 |
-| sf_hot upper=0 | 88.34 | 84.37 | 75.88 |
-| sf_hot upper=1 | 88.63 | 82.02 | 75.88 |
-| ss_bcs_cold upper=0 | 90.45 | 91.22 | 69.71 |
-| ss_bcs_cold upper=1 | 90.66 | 89.81 | 70.2 |
-
-No figure from sf_cold upper=0: loop: operating point is not the settled mid-scale state: the output common mode is +134.0 mV from VCM; SUMP is +134.3 mV from VCM; SUMN is +134.3 mV from VCM; v(outp) moves +302.3 mV in the transient; v(outn) moves +302.3 mV in the transient; v(sump) moves +301.7 mV in the transient; v(sumn) moves +301.7 mV in the transient; v(vcm) moves +440.6 mV in the transient
+| ff_lowv_hot upper=0 | 78.81 | 83.06 | 72.44 |
+| ff_lowv_hot upper=1 | 79.07 | 81.36 | 72.44 |
+| ff_wcs_hot upper=0 | 83.52 | 89.66 | 68.81 |
+| ff_wcs_hot upper=1 | 83.71 | 88.62 | 68.81 |
+| fs_cold upper=0 | 84.16 | 95.3 | 55.45 |
+| fs_cold upper=1 | 84.45 | 94.17 | 55.45 |
+| fs_hot upper=0 | 81.4 | 83.68 | 70.81 |
+| fs_hot upper=1 | 81.66 | 80.81 | 70.81 |
+| sf_cold upper=0 | 83.88 | 94.51 | 56.89 |
+| sf_cold upper=1 | 84.17 | 93.27 | 56.89 |
+| sf_hot upper=0 | 81.37 | 84.12 | 71.5 |
+| sf_hot upper=1 | 81.65 | 81.64 | 71.5 |
+| ss_bcs_cold upper=0 | 81.59 | 91.25 | 65.21 |
+| ss_bcs_cold upper=1 | 81.82 | 89.75 | 64.38 |
 
 signoff's own table of the rows on loop at these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential loop phase margin | at least 55 |  | deg |  |  |  | not measured |
-| common-mode loop phase margin | at least 50 |  | deg |  |  |  | not measured |
-| bandgap error amplifier loop phase margin | at least 50 |  | deg |  |  |  | not measured |
+| differential loop phase margin | at least 55 | 80.81 | deg | fs_hot upper=1 | 80.81 | 95.3 | met on the schematic |
+| common-mode loop phase margin | at least 50 | 78.81 | deg | ff_lowv_hot upper=0 | 78.81 | 84.45 | met on the schematic |
+| bandgap error amplifier loop phase margin | at least 50 | 55.45 | deg | fs_cold upper=0 | 55.45 | 72.44 | met on the schematic |
 
 ## startup
 
 | corner | t_bias_us | t_outcm_us | t_vbp_us | t_vbpc_us | t_vcm_us | vcm_final_v |
 |---|---|---|---|---|---|---|
-| ff_lowv_hot | 12.784 | 9.1243 | 10.371 | 12.784 | 8.9165 | 0.59573 |
-| ff_wcs_hot | 11.8 | 8.6372 | 9.4348 | 11.8 | 8.3733 | 0.60074 |
-| fs_cold |  |  |  |  |  |  |
-| fs_hot | 13.723 | 10.87 | 10.766 | 13.723 | 10.595 | 0.59669 |
-| sf_cold | 10.888 | 7.826 | 8.9861 | 10.888 | 7.5981 | 0.60208 |
-| sf_hot | 14.266 | 8.5801 | 11.336 | 14.266 | 8.3446 | 0.59638 |
-| ss_bcs_cold | 12.213 | 8.4569 | 10.117 | 12.213 | 8.2424 | 0.60059 |
-
-No figure from fs_cold: Error: incomplete or empty netlist
+| ff_lowv_hot | 17.002 | 17.002 | 10.161 | 10.734 | 16.817 | 0.59545 |
+| ff_wcs_hot | 16.51 | 16.51 | 9.3074 | 9.2262 | 16.251 | 0.60011 |
+| fs_cold | 16.896 | 16.896 | 8.5822 | 9.4403 | 16.772 | 0.60242 |
+| fs_hot | 20.065 | 20.065 | 10.756 | 13.952 | 19.843 | 0.59827 |
+| sf_cold | 14.271 | 14.271 | 8.6961 | 10.285 | 14.115 | 0.60207 |
+| sf_hot | 16.257 | 16.257 | 10.519 | 14.467 | 16.02 | 0.59698 |
+| ss_bcs_cold | 15.411 | 15.411 | 11.49 | 14.053 | 15.26 | 0.60113 |
 
 signoff's own table of the rows on startup at these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| bias settled after enable | at most 50 |  | us |  |  |  | not measured |
+| bias settled after enable | at most 50 | 20.065 | us | fs_hot | 14.271 | 20.065 | met on the schematic |
 
 ## carry
 
@@ -99,25 +95,25 @@ signoff's own table of the rows on carry at these corners:
 
 | corner | cm_error_mv | cm_error_signed_mv | fs_vpp | iv_inl_lsb | iv_inl_signed_lsb |
 |---|---|---|---|---|---|
-| ff_lowv_hot upper=0 | 8.436 | -8.436 | 0.32601 | 0.0093 | -0.0093 |
-| ff_lowv_hot upper=1 | 8.578 | -8.578 | 0.65081 | 0.0084 | -0.0084 |
-| ff_wcs_hot upper=0 | 3.655 | -3.655 | 0.40587 | 0.0044 | -0.0044 |
-| ff_wcs_hot upper=1 | 3.793 | -3.793 | 0.811 | 0.0036 | -0.0036 |
-| fs_cold upper=0 | 1.581 | -1.581 | 0.34728 | 0.0009 | -0.0009 |
-| fs_cold upper=1 | 1.593 | -1.593 | 0.69246 | 0.0005 | 0.0005 |
-| fs_hot upper=0 | 7.146 | -7.146 | 0.3629 | 0.0049 | 0.0049 |
-| fs_hot upper=1 | 7.234 | -7.234 | 0.72348 | 0.0046 | -0.0046 |
-| sf_cold upper=0 | 2.24 | -2.24 | 0.34598 | 0.0008 | -0.0008 |
-| sf_cold upper=1 | 2.253 | -2.253 | 0.69023 | 0.001 | -0.001 |
-| sf_hot upper=0 | 7.951 | -7.951 | 0.35648 | 0.0036 | 0.0036 |
-| sf_hot upper=1 | 8.022 | -8.022 | 0.71118 | 0.0037 | 0.0037 |
-| ss_bcs_cold upper=0 | 2.928 | -2.928 | 0.31359 | 0.0013 | 0.0013 |
-| ss_bcs_cold upper=1 | 2.958 | -2.958 | 0.61835 | 0.0007 | 0.0007 |
+| ff_lowv_hot upper=0 | 6.73 | -6.73 | 0.32607 | 0.0081 | -0.0081 |
+| ff_lowv_hot upper=1 | 6.827 | -6.827 | 0.65088 | 0.0077 | 0.0077 |
+| ff_wcs_hot upper=0 | 2.003 | -2.003 | 0.40593 | 0.0035 | -0.0035 |
+| ff_wcs_hot upper=1 | 2.097 | -2.097 | 0.81107 | 0.0031 | 0.0031 |
+| fs_cold upper=0 | 0.022 | 0.022 | 0.3473 | 0.0009 | -0.0009 |
+| fs_cold upper=1 | 0.014 | 0.014 | 0.69248 | 0.0006 | 0.0006 |
+| fs_hot upper=0 | 4.159 | -4.159 | 0.36296 | 0.0044 | 0.0044 |
+| fs_hot upper=1 | 4.218 | -4.218 | 0.72354 | 0.0045 | -0.0045 |
+| sf_cold upper=0 | 0.714 | -0.714 | 0.346 | 0.0009 | -0.0009 |
+| sf_cold upper=1 | 0.722 | -0.722 | 0.69026 | 0.0006 | -0.0006 |
+| sf_hot upper=0 | 5.691 | -5.691 | 0.35655 | 0.0032 | 0.0032 |
+| sf_hot upper=1 | 5.738 | -5.738 | 0.71126 | 0.0038 | 0.0038 |
+| ss_bcs_cold upper=0 | 1.412 | -1.412 | 0.31353 | 0.001 | -0.001 |
+| ss_bcs_cold upper=1 | 1.433 | -1.433 | 0.61837 | 0.0009 | -0.0009 |
 
 signoff's own table of the rows on dc at these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| upper-range full scale, differential | at least 0.55 | 0.61835 | V p-p | ss_bcs_cold upper=1 | 0.61835 | 0.811 | met on the schematic |
-| output common mode error from 0.6 V over all codes | at most 25 | 8.578 | mV | ff_lowv_hot upper=1 | 1.581 | 8.578 | met on the schematic |
-| current-to-voltage bend over the ADC span, endpoint fit, no mismatch (budget line of the 0.4 LSB model row) | at most 0.04 | 0.0093 | LSB | ff_lowv_hot upper=0 | 0.0005 | 0.0093 | met on the schematic |
+| upper-range full scale, differential | at least 0.55 | 0.61837 | V p-p | ss_bcs_cold upper=1 | 0.61837 | 0.81107 | met on the schematic |
+| output common mode error from 0.6 V over all codes | at most 25 | 6.827 | mV | ff_lowv_hot upper=1 | 0.014 | 6.827 | met on the schematic |
+| current-to-voltage bend over the ADC span, endpoint fit, no mismatch (budget line of the 0.4 LSB model row) | at most 0.04 | 0.0081 | LSB | ff_lowv_hot upper=0 | 0.0006 | 0.0081 | met on the schematic |
