@@ -95,7 +95,9 @@ aadc [ adc0_d adc1_d adc2_d adc3_d adc4_d adc5_d adc6_d adc7_d adc8_d adc9_d ]
 + [ ADC0 ADC1 ADC2 ADC3 ADC4 ADC5 ADC6 ADC7 ADC8 ADC9 ] bench_out
 .model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt at every node, because without it the transient stopped with 'timestep too
+* small' at the slow corner while the bandgap started (doc/failures/bench-startup-stall.md).
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(adc_case) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
 tran 1u 6.6m

@@ -25,6 +25,10 @@ vrange RANGE 0 {vdd}
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
+* A 1 TOhm shunt at every node, because without it the transient stopped with 'timestep too
+* small' at tt while the bandgap started (doc/failures/bench-startup-stall.md).
+.options rshunt=1e12
+
 .control
 save i(vdd) v(vdd)
 run

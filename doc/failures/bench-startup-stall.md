@@ -1,0 +1,7 @@
+# Function and power benches stopped while the bandgap started
+
+After the bandgap and the OTA's common-mode path were resized for mismatch (common-mode-mismatch.md), two benches of the clean-clone CI run with the extracted array stopped with 'timestep too small'. The power bench at tt stopped at 10.85 us, 5.85 us after EN rose, blaming ds_bias's enable inverter or the bandgap's unit diode QA. The function bench at slow stopped at 21.5 us on QA. Both times fell in the bandgap's start-up, while its start-up node released the core. The same power bench on the schematics ran through and read 126.2 uW, and the startup, dc, settle and loop benches ran at every corner and crossing.
+
+The stop did not move with the largest step. On a copy of the power deck it came at the same 10.8486 us with a largest step of 2 us and of 0.5 us, and on a copy of the function deck at 21.47 us with 1 us and 0.5 us. Raising the Newton iteration limit (itl4 = 100) or setting gmin to 1e-13 did not help either. With a 1 TOhm shunt from every node to ground (rshunt), the same copies ran through the start-up, and so did the trapezoidal method and the default reltol. We chose the shunt because it keeps the benches' integration method and tolerance, and it adds about 1 pA a node, far below the currents that either bench measures.
+
+Both decks now set rshunt = 1e12 with a comment. The other benches ran through without it and were left as they were.
