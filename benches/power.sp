@@ -11,7 +11,10 @@ xdut VDD 0 EN IREF RANGE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T
 vdd VDD 0 {vdd}
 iref 0 IREF 1u
 riref IREF 0 1g
-ven en_source 0 pwl(0 0 5u 0 5.005u {vdd})
+* EN is high from the start, as in the dc bench. With EN rising at 5 us the transient stopped
+* with 'timestep too small' in the bandgap's start-up at tt, and with a node shunt added it
+* stopped at 3.5 us with EN still low (doc/failures/bench-startup-stall.md).
+ven en_source 0 {vdd}
 ren en_source EN 1k
 vrange RANGE 0 {vdd}
 
@@ -24,10 +27,6 @@ vrange RANGE 0 {vdd}
 * ADC input load
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
-
-* A 1 TOhm shunt at every node, because without it the transient stopped with 'timestep too
-* small' at tt while the bandgap started (doc/failures/bench-startup-stall.md).
-.options rshunt=1e12
 
 .control
 save i(vdd) v(vdd)
