@@ -28,7 +28,7 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 
 ## Results
 
-The figures below come from ngspice, in the run of `.ci/run` on a clean clone of commit a85e22c,
+The figures below come from ngspice, in the run of `.ci/run` on a clean clone of commit 9a2b159,
 whose `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with 19 of its 27 spec items met, the
 other 8 on the pending list, and the planted fault F1 caught by output_cm.
 `signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS: DRC clean, LVS matched, and the
@@ -43,18 +43,18 @@ mismatch models with fixed seeds. A figure under both ranges is the worse of the
 | function: searches found (of 12), bow and missing code | at least 12 | 12, 12 | 12, 12 | 12, 12 |
 | function: mid-scale INL estimate error, bow | at most 1.0 LSB | 0.25 | 0.17 | 0.29 |
 | function: mid-scale INL estimate error, missing code 511 | at most 1.0 LSB | 0.15 | 0.13 | 0.17 |
-| function: CPU time of one run, bow and missing code | | 20.9, 18.4 min | 20.4, 17.5 min | 20.8, 17.5 min |
+| function: CPU time of one run, bow and missing code | | 26.1, 23.4 min | 25.8, 22.7 min | 26.1, 23.2 min |
 | dc: upper-range full scale | at least 0.55 V p-p | 0.698 | 0.731 | 0.655 |
-| dc: output common-mode error, both ranges | at most 25 mV | 3.9 | 3.1 | 5.6 |
+| dc: output common-mode error, both ranges | at most 25 mV | 1.7 | 1.8 | 4.0 |
 | dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.020 | 0.008 | 0.021 |
 | settle: 32-unit step to 0.05%, both ranges | at most 20 us | 6.4 | 6.4 | 6.9 |
-| loop: differential phase margin, both ranges | at least 55 deg | 88.6 | 94.0 | 82.8 |
-| loop: common-mode phase margin, both ranges | at least 50 deg | 90.7 | 94.2 | 86.6 |
-| loop: bandgap loop phase margin (project row) | at least 50 deg | 69.0 | 65.9 | 75.6 |
-| startup: bias settled after EN | at most 50 us | 12.8 | 12.6 | 12.3 |
+| loop: differential phase margin, both ranges | at least 55 deg | 88.5 | 94.1 | 82.9 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 82.8 | 86.5 | 78.8 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 63.8 | 55.5 | 72.0 |
+| startup: bias settled after EN | at most 50 us | 16.4 | 18.3 | 14.1 |
 | carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.16 |
 | carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.013 | -0.002 |
-| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 125.7 | | |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 126.2 | | |
 | carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.088 | | |
 | carry: fine span, 30 samples (project row) | within 0.27% | -0.47 to +0.25% (pending) | | |
 | unit: unit-current sigma of the extracted array, worst of 10 samples | at most 1% | 0.43 | | |
@@ -63,11 +63,10 @@ The function bench runs the whole stimulus on transistors with the controller in
 (Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC with
 a known INL. Its two cases are typed into `tests/cases/`: a bow of 2.0 LSB at mid-scale, and a
 missing code 511 (INL +0.5 LSB below k = 512 and -0.5 LSB from it). Its CPU time is ngspice's own
-analysis time on one thread, with every core of the machine busy. The dc bench took 3.6 to 4.0
-minutes a run. The startup bench at slow ran for more than 15 minutes of CPU, and a copy of its
-deck crawled from 8 us on, with VCM still at 0.2 mV, while the bandgap started from zero current
-at -40 C. The spec group of the dryspan sign-off took 38 minutes of wall time on 8 cores, and the
-whole `.ci/run`, with F1 and the sign-off of ds_msb_array, 52 minutes.
+analysis time on one thread, with every core of the machine busy. The dc bench took 4.8 to 5.7
+minutes a run, and the startup bench under 3 minutes at every corner. The spec group of the
+dryspan sign-off took 45 minutes of wall time on 8 cores, and the whole `.ci/run`, with F1 and
+the sign-off of ds_msb_array, 58 minutes.
 
 With the array extracted, the I-to-V bend at tt read 0.020 LSB, where the same bench on the
 schematics had read 0.001 LSB (`doc/failures/iv-bend-hot.md`), and the settling time at slow
