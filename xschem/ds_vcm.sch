@@ -142,7 +142,7 @@ T {wire to OTA and ds_bias} 1630 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CC model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -270 0 0 {name=l86 sig_type=std_logic lab=VG}
-T {36x36 um: dominant pole, 60 deg at slow} 630 -310 0 0 0.15 0.15 {}
+T {36x36 um: dominant pole, 55 deg at slow} 630 -310 0 0 0.15 0.15 {}
 T {start-up} -200 700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 800 0 0 {name=MSUP l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 770 0 0 {name=l87 sig_type=std_logic lab=VDD}

@@ -79,10 +79,10 @@ The fine span over 30 samples stays open after three recorded attempts
 (`doc/attempts/fine-span.md`). The output common mode over 30 mismatch seeds, run by hand with
 `make cm-seeds` on the schematics, reads -10.4 mV at its worst seed against 25 mV, with a sigma
 of 3.2 to 3.7 mV (`doc/common_mode_seeds.md`). The first design had missed it at -27.8 mV, and
-`doc/attempts/common-mode-seeds.md` tells how the mismatch was traced and sized out. The crossings of process,
-supply, temperature and passives, run once with `make crossings` on the schematics, gave every
-figure and met every row (`doc/crossings.md`). The bandgap loop's margin is the thinnest, 55.5
-degrees at fs, 1.32 V, -40 C.
+`doc/attempts/common-mode-seeds.md` tells how the mismatch was traced and sized out. The
+crossings of process, supply, temperature and passives, run once with `make crossings` on the
+schematics, gave every figure and met every row (`doc/crossings.md`). The bandgap loop's margin
+is the thinnest there, 55.5 degrees at fs, 1.32 V, -40 C.
 
 ## Design notes
 

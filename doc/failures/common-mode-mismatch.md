@@ -21,4 +21,4 @@ In ds_ota the CMFB amplifier has diode loads, so its gain from the sense node to
 
 ## Fix
 
-Every device on VBN in ds_ota is now 4 um long at its old W/L (8/4 um, the input tail 16/4 um), so its area is 16 times larger and its overdrive stays where it was. The CMFB diodes and their 1:3 copies went from 2/1 and 6/1 um to 4/2 and 12/2 um, and the CMFB pair from 4/2 to 8/4 um. In ds_vcm the amplifier pair went from 8/9 to 16/16 um, its loads from 3/12 to 6/24 um, and the three core mirrors from 6/12 to 12/24 um. The same sensitivity run then adds up to 3.2 mV sigma, and the mean at tt without mismatch went from -3.9 to -1.6 mV. The common-mode loop margin at tt fell from 90.7 to 82.8 degrees and the bandgap loop's from 69.0 to 63.8 degrees, and the start-up at tt grew from 12.8 to 16.4 us (loop and startup benches at tt on the schematics), all within their rows.
+Every device on VBN in ds_ota is now 4 um long at its old W/L (8/4 um, the input tail 16/4 um), so its area is 16 times larger and its overdrive stays where it was. The CMFB diodes and their 1:3 copies went from 2/1 and 6/1 um to 4/2 and 12/2 um, and the CMFB pair from 4/2 to 8/4 um. In ds_vcm the amplifier pair went from 8/9 to 16/16 um, its loads from 3/12 to 6/24 um, and the three core mirrors from 6/12 to 12/24 um. The same sensitivity run then adds up to 3.2 mV sigma, and the mean at tt without mismatch went from -3.9 to -1.6 mV. At tt the common-mode loop margin fell from 90.7 to 82.8 degrees, the bandgap loop's from 69.0 to 63.8 degrees, and the start-up grew from 12.8 to 16.4 us, all within their rows. The old figures are from the clean-clone CI run of commit a85e22c with the extracted array, the new ones from the loop and startup benches at tt on the schematics, and the CI run of commit 9a2b159 read the same new figures with the extracted array.
