@@ -199,3 +199,12 @@ was eased for any of them.
      - Carry without mismatch at every corner (D1's rows); one model seed at tt and at fast comes
        with the model.
      - fine_span_corners and fine_carry_mean at tt, slow and fast.
+   * - E5
+     - F4, configuration j started at unit 4j instead of 8j, is invisible to a bench that checks
+       SUM with equal unit currents, because the output depends only on how many units are on.
+     - Weakens a test
+     - The logic bench checks T, F and D at every cycle against the rule (u - 8j) mod 64 < d_M,
+       and also runs the model with unit 5 10% high and predicts every pair's code and SUM
+       exactly.
+     - logic bench (logic_bench row): 0 failures in 554397 checks on the controller; with the F4
+       patch, 75631 failures, planted fault F4 in the sign-off.
