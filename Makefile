@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_array ds_dither_array ds_ota ds_feedback
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl bench test clean cm-seeds crossings
+.PHONY: all netlist rtl bench test clean cm-seeds crossings model-noise-floor
 .DELETE_ON_ERROR:
 
 all: netlist rtl bench layout
@@ -104,3 +104,27 @@ crossings: all
 	done
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.sweep crossings doc/crossings.md "make crossings" \
 	    $(CROSSING_BENCHES:%=build/sweeps/crossings/%/spec)
+
+# Model ADC profile with random DNL, from its generator and fixed seed
+tests/cases/model_adc_random.txt: tools/dsmeas/adcprofile.py
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.adcprofile $@
+
+# Model noise floor: the model bench's search over 20 noise seeds with the block parameters of one
+# slow run without mismatch. The sign-off configuration must hold the model bench.
+MODEL_CONFIG ?= signoff/dryspan.toml
+MODEL_PROFILES := tests/cases/model_adc_bow.txt tests/cases/model_adc_segments.txt \
+    tests/cases/model_adc_random.txt tests/cases/model_adc_missing_code.txt
+NOISE_FLOOR_SEEDS := 20
+model-noise-floor: all
+	rm -rf build/sweeps/model_noise_floor
+	signoff sim $(MODEL_CONFIG) model --corner slow --samples 0 --out build/sweeps/model_noise_floor
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.model --noise-floor \
+	    build/sweeps/model_noise_floor/spec/model/slow/blocks/stimulus.txt $(NOISE_FLOOR_SEEDS) \
+	    doc/model_noise_floor.md '`make model-noise-floor`' $(MODEL_PROFILES)
+
+# Datasheet plots from the run folders of the last `signoff run signoff/dryspan.toml`; needs matplotlib
+PLOT_PYTHON ?= $(PYTHON)
+SIGNOFF_SPEC ?= build/signoff/dryspan/spec
+.PHONY: plots
+plots:
+	$(PLOT_PYTHON) tools/datasheet_plots.py $(SIGNOFF_SPEC) doc/plots

@@ -4,9 +4,8 @@ Design review
 The plan was reviewed twice by readers who had no part in it, working concrete cases by hand
 calculation. Every finding below was accepted. The first review's findings are R1 to R9 and the
 second's are S1 to S5. The first working circuit was then reviewed from its netlists, benches and
-a few short runs outside the locked corners (D1 to D7), and the revised plan once more (E1 to E5;
-E2, E4 and E5 belong to the model and the logic bench, which are not built yet). No requirement
-was eased for any of them.
+a few short runs outside the locked corners (D1 to D7), and the revised plan once more (E1 to E5).
+No requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +192,39 @@ was eased for any of them.
        the whole specification stands.
      - carry bench's span_error_pct over 30 samples (fine_span, pending); the model bench over 20
        seeds at slow, once built.
+   * - E2
+     - The accuracy budget does not close. Per pair the found code carries 0.25 LSB of ADC noise,
+       0.21 LSB of fine quantization and up to 0.2 LSB of stimulus noise, and after 64 pairs and
+       the endpoint fit the worst of about 20,000 values is near 0.25 LSB, so with the span line
+       the lines add to 0.44 LSB.
+     - Misses a budget
+     - T_1 and T_1023 are measured eight times each and the endpoint fit runs through their
+       means. The stimulus noise is held to 0.1 LSB rms on both ranges as project rows, an
+       estimate from .noise integrated from 32.6 Hz to 10 MHz.
+     - model bench over 20 seeds at slow (model_inl_error); `make model-noise-floor`, the model
+       without mismatch over 20 noise seeds (doc/model_noise_floor.md); the agree bench prints
+       the noise of both ranges at every corner (stimulus_noise, stimulus_noise_lower, pending:
+       0.28 and 0.39 LSB rms at slow).
    * - E3
      - No CI run measured the fine array at fast.
      - Weakens a test
-     - Carry without mismatch at every corner (D1's rows); one model seed at tt and at fast comes
-       with the model.
-     - fine_span_corners and fine_carry_mean at tt, slow and fast.
+     - Carry without mismatch at every corner (D1's rows); the model bench once at tt and once at
+       fast, outside CI.
+     - fine_span_corners and fine_carry_mean at tt, slow and fast; the model runs at tt and fast in
+       doc/model.md.
+   * - E4
+     - The agreement row (0.1% of full scale, 0.70 mV) cannot see a wrong fine array in the model.
+       A fine span 6% off moves the output by at most 0.66 mV, yet it is a 1.3 LSB sawtooth in the
+       estimate, and a carry two steps off is 0.68 mV.
+     - Weakens a test
+     - The agree bench also compares, at MSB 32 and dither 4 on both ranges, the fine span
+       (F = 0 to 63) of model and transistors to 0.05% and the major carry step (F = 31 to 32) to
+       0.02 fine step, as project rows.
+     - model_fine_span and model_carry at every corner. ``tests/test_agree.py`` scales the fine
+       array by 1.02 and sees error_pct under 0.1 with a 2% span error. The same scaling of the
+       fine bits in the parameter file of an agree run at slow read error_pct 0.031, a span error
+       of 2.00% and a carry error of 0.0196 fine step: the span row fails, and the carry row, which
+       a uniform scale moves by exactly 2% of a step, sits at its edge.
    * - E5
      - F4, configuration j started at unit 4j instead of 8j, is invisible to a bench that checks
        SUM with equal unit currents, because the output depends only on how many units are on.

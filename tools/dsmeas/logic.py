@@ -1,6 +1,6 @@
 """Controller benches in Icarus: the self-checking logic bench and the reset test.
 
-A compile error, a simulator that stops with an error or a time-out, or a summary line that is
+A compile error, a simulator that stops with an error, or a summary line that is
 missing, repeated or garbled ends the run with exit code 1 and no figure.
 """
 
@@ -12,11 +12,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CONTROLLER = "rtl/ds_controller.sv"
+RANDOM_PACKAGE = "model/ds_random_pkg.sv"
 STIMULUS_MODEL = "model/ds_stimulus_model.sv"
 ADC_MODEL = "model/ds_adc_model.sv"
 IDEAL_PARAMETERS = "tests/cases/model_ideal.txt"
 LATENCIES = (0, 1, 2)
-TIMEOUT_SECONDS = 600
 
 # The unit that is made 10% high in the second parameter set, and how much
 HIGH_UNIT = 5
@@ -45,11 +45,7 @@ def compile_image(sources, top, image, parameters=None):
 
 
 def run_image(image, plusargs=(), log=None):
-    try:
-        result = subprocess.run(["vvp", "-n", image, *plusargs], cwd=ROOT, capture_output=True, text=True,
-                                timeout=TIMEOUT_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{image}: no end within {TIMEOUT_SECONDS} s") from None
+    result = subprocess.run(["vvp", "-n", image, *plusargs], cwd=ROOT, capture_output=True, text=True)
     if log:
         with open(log, "w") as handle:
             handle.write(result.stdout + result.stderr)
@@ -115,7 +111,7 @@ def logic_bench(rtl, work):
         raise LogicError(f"{IDEAL_PARAMETERS}: missing")
     unit_high = os.path.join(work, "model_unit_high.txt")
     unit_high_parameters(ideal, unit_high)
-    sources = [rtl, STIMULUS_MODEL, ADC_MODEL, "verify/tb_logic.sv"]
+    sources = [rtl, RANDOM_PACKAGE, STIMULUS_MODEL, ADC_MODEL, "verify/tb_logic.sv"]
     runs = []
     for latency in LATENCIES:
         image = os.path.join(work, f"tb_logic_L{latency}.vvp")

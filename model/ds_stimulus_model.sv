@@ -1,0 +1,189 @@
+// Real-number model of the Dryspan stimulus
+// The differential output is the transimpedance stage's measured curve applied to the steered
+// current: I_diff = sum of (2 b - 1) I over the 64 units, the 3 dither groups and the 6 fine bits,
+// minus the fine divider's remainder, which always flows into SUMN. The currents and the two
+// curves come from block simulations and are read at time 0 from the file named by +stimulus.
+
+`timescale 1ns / 1ps
+
+import ds_random_pkg::*;
+
+module ds_stimulus_model (
+    input  logic        EN,
+    input  logic        RANGE,
+    input  logic [63:0] T,
+    input  logic [5:0]  F,
+    input  logic [2:0]  D,
+    output real         VOUT
+);
+
+    localparam int CURVE_POINTS = 4096;
+
+    real unit_current [0:63];
+    real dither_current [0:2];
+    real fine_current [0:5];
+    real remainder_current;
+    real noise_sigma [0:1];
+    real curve_current [0:1][0:CURVE_POINTS-1];
+    real curve_voltage [0:1][0:CURVE_POINTS-1];
+    int curve_length [0:1];
+    logic loaded = 1'b0;
+
+    // Stimulus noise
+    // The sigma is an estimate from .noise of the transistor stimulus, since ngspice devices are
+    // silent in transient. A fresh draw is taken at every change of the code: the controller
+    // changes the code once a step, so each sample that a decision uses gets its own draw.
+    logic [63:0] noise_state;
+    logic quiet = 1'b0;
+
+
+    // Index of a name such as unit12, or -1 when the prefix differs or the index is not plain
+    function automatic int indexed(input string name, input string prefix, input int count);
+        string digits;
+        int index;
+        if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return -1;
+        digits = name.substr(prefix.len(), name.len() - 1);
+        index = digits.atoi();
+        if (index < 0 || index >= count || name != $sformatf("%s%0d", prefix, index)) return -1;
+        return index;
+    endfunction
+
+    // Parameter file
+    // Every line is a name and values; '#' lines are comments. Each current must appear exactly
+    // once and each curve must rise in current, so a short or garbled file stops the run.
+    task automatic read_parameters(input string path);
+        int fd, fields, index;
+        string line, name, extra;
+        real first, second;
+        int seen_unit [0:63];
+        int seen_dither [0:2];
+        int seen_fine [0:5];
+        int seen_remainder;
+        int seen_noise [0:1];
+        int curve;
+
+        seen_remainder = 0;
+        foreach (seen_unit[u]) seen_unit[u] = 0;
+        foreach (seen_dither[g]) seen_dither[g] = 0;
+        foreach (seen_fine[b]) seen_fine[b] = 0;
+        seen_noise[0] = 0;
+        seen_noise[1] = 0;
+        curve_length[0] = 0;
+        curve_length[1] = 0;
+
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "ds_stimulus_model: cannot open %s", path);
+        while ($fgets(line, fd) != 0) begin
+            name = "";
+            if ($sscanf(line, "%s", name) != 1 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+
+            // $sscanf under Verilator returns -1, not the count, when the line ends before the format
+            fields = $sscanf(line, "%s %g %g", name, first, second);
+            if (fields != 3) begin
+                fields = ($sscanf(line, "%s %g", name, first) == 2) ? 2 : 1;
+                if (fields == 2 && $sscanf(line, "%s %g %s", name, first, extra) == 3) fields = 3;
+            end
+
+            if (name == "curve_upper" || name == "curve_lower") begin
+                curve = (name == "curve_upper") ? 1 : 0;
+                if (fields != 3) $fatal(1, "ds_stimulus_model: %s: '%s' needs a current and a voltage", path, name);
+                if (curve_length[curve] == CURVE_POINTS) $fatal(1, "ds_stimulus_model: %s: %s too long", path, name);
+                if (curve_length[curve] > 0 && first <= curve_current[curve][curve_length[curve] - 1])
+                    $fatal(1, "ds_stimulus_model: %s: %s current does not rise at %g", path, name, first);
+                curve_current[curve][curve_length[curve]] = first;
+                curve_voltage[curve][curve_length[curve]] = second;
+                curve_length[curve]++;
+                continue;
+            end
+
+            if (fields != 2) $fatal(1, "ds_stimulus_model: %s: '%s' needs exactly one value", path, name);
+            if (name == "remainder") begin
+                remainder_current = first;
+                seen_remainder++;
+            end else if (name == "noise_upper" || name == "noise_lower") begin
+                index = (name == "noise_upper") ? 1 : 0;
+                if (first < 0.0) $fatal(1, "ds_stimulus_model: %s: negative %s", path, name);
+                noise_sigma[index] = first;
+                seen_noise[index]++;
+            end else if (indexed(name, "unit", 64) >= 0) begin
+                index = indexed(name, "unit", 64);
+                unit_current[index] = first;
+                seen_unit[index]++;
+            end else if (indexed(name, "dither", 3) >= 0) begin
+                index = indexed(name, "dither", 3);
+                dither_current[index] = first;
+                seen_dither[index]++;
+            end else if (indexed(name, "fine", 6) >= 0) begin
+                index = indexed(name, "fine", 6);
+                fine_current[index] = first;
+                seen_fine[index]++;
+            end else begin
+                $fatal(1, "ds_stimulus_model: %s: unknown name '%s'", path, name);
+            end
+        end
+        $fclose(fd);
+
+        foreach (seen_unit[u])
+            if (seen_unit[u] != 1) $fatal(1, "ds_stimulus_model: %s: unit%0d given %0d times", path, u, seen_unit[u]);
+        foreach (seen_dither[g])
+            if (seen_dither[g] != 1) $fatal(1, "ds_stimulus_model: %s: dither%0d given %0d times", path, g, seen_dither[g]);
+        foreach (seen_fine[b])
+            if (seen_fine[b] != 1) $fatal(1, "ds_stimulus_model: %s: fine%0d given %0d times", path, b, seen_fine[b]);
+        if (seen_remainder != 1) $fatal(1, "ds_stimulus_model: %s: remainder given %0d times", path, seen_remainder);
+        if (seen_noise[0] != 1 || seen_noise[1] != 1)
+            $fatal(1, "ds_stimulus_model: %s: noise_upper and noise_lower must each be given once", path);
+        if (curve_length[0] < 2 || curve_length[1] < 2)
+            $fatal(1, "ds_stimulus_model: %s: each curve needs at least two points", path);
+    endtask
+
+    // Steered current, SUMP minus SUMN
+    function automatic real differential_current(input logic [63:0] therm, input logic [5:0] fine,
+                                                 input logic [2:0] dither);
+        real total;
+        total = -remainder_current;
+        for (int u = 0; u < 64; u++) total += therm[u] ? unit_current[u] : -unit_current[u];
+        for (int g = 0; g < 3; g++) total += dither[g] ? dither_current[g] : -dither_current[g];
+        for (int b = 0; b < 6; b++) total += fine[b] ? fine_current[b] : -fine_current[b];
+        return total;
+    endfunction
+
+    // Transfer curve, linear between its points
+    function automatic real transfer(input int curve, input real current);
+        int low, high, middle;
+        low = 0;
+        high = curve_length[curve] - 1;
+        if (current < curve_current[curve][low] || current > curve_current[curve][high])
+            $fatal(1, "ds_stimulus_model: %g A lies outside the %s curve", current, (curve == 1) ? "upper" : "lower");
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (current < curve_current[curve][middle]) high = middle;
+            else low = middle;
+        end
+        return curve_voltage[curve][low] + (curve_voltage[curve][high] - curve_voltage[curve][low])
+               * (current - curve_current[curve][low]) / (curve_current[curve][high] - curve_current[curve][low]);
+    endfunction
+
+    initial begin
+        string path;
+        logic [63:0] seed;
+        if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "ds_stimulus_model: no +stimulus=PATH");
+        read_parameters(path);
+        if (!$value$plusargs("stimulus_seed=%d", seed)) seed = 64'd1;
+        noise_state = seed_state(seed);
+        quiet = $test$plusargs("stimulus_quiet");
+        loaded = 1'b1;
+    end
+
+    always @(EN or RANGE or T or F or D or loaded) begin
+        real draw;
+        if (!loaded || EN !== 1'b1) VOUT = 0.0;
+        else begin
+            VOUT = transfer(RANGE ? 1 : 0, differential_current(T, F, D));
+            if (!quiet && noise_sigma[RANGE ? 1 : 0] > 0.0) begin
+                gaussian(noise_state, draw);
+                VOUT += noise_sigma[RANGE ? 1 : 0] * draw;
+            end
+        end
+    end
+
+endmodule

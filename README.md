@@ -71,9 +71,11 @@ the sign-off of ds_msb_array, 58 minutes.
 With the array extracted, the I-to-V bend at tt read 0.020 LSB, where the same bench on the
 schematics had read 0.001 LSB (`doc/failures/iv-bend-hot.md`), and the settling time at slow
 5.6 and 6.4 us on the two ranges, where the schematics had read 1.1 and 4.4 us. Both stay within
-their rows. Without mismatch the extracted units spread by 0.12% (0.02% sigma, unit bench at tt),
-which a schematic of identical units cannot show. That spread is the likely source of the larger
-bend, but no run has separated it yet.
+their rows. The unit bench at tt without mismatch showed the extracted units spread by 0.12%
+(0.02% sigma), but the model's DC sweep of the same array reads 0.0001 to 0.0002% sigma at tt,
+slow and fast, and differs from the unit bench's transient by up to 0.05% a unit with mismatch.
+That spread is therefore most likely an error of the unit bench's method and not of the array,
+and what raises the bend on the extracted array is still open.
 
 The fine span over 30 samples stays open after three recorded attempts
 (`doc/attempts/fine-span.md`). The output common mode over 30 mismatch seeds, run by hand with
@@ -130,65 +132,43 @@ drawn yet.
 currents of the extracted array over 10 samples. In `signoff/dryspan.toml` every bench simulates
 the extracted array with the other blocks as schematics.
 
-## Pins
+## Datasheet, model and controller
 
-| pin | direction | description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
-| IREF | in | 1 uA reference current into the pin |
-| CLK | in | search clock, 50 kHz nominal; the period must be at least the settling time, and (2 + IDLE_CYCLES) periods must cover the 50 us bias start-up, so 8.4 us or more with the default IDLE_CYCLES = 4 |
-| EN | in | 1 powers the bias and the OTA; 0 powers them down and resets the controller at once |
-| RANGE | in | 1 selects the 0.7 V p-p range, 0 the 0.35 V p-p range |
-| QUICK | in | 1 runs configurations 0, 2, 4 and 6 with zero dither, 0 runs all 8 x 8 pairs |
-| K[9:0] | in | preset code k, 1 to 1023 |
-| ADC_CODE[9:0] | in | the ADC's code for the sample taken ADC_LATENCY cycles earlier on the rising edge of CLK |
-| OUTP, OUTN | out | differential stimulus, 0.6 V common mode, 2 pF load per side |
-| SUM[17:0] | out | sum of the codes d = 32 d_M + d_L of all pairs, valid while DONE |
-| DONE | out | every pair searched, and K, RANGE and QUICK still equal the values captured at the start |
-| CLIP | out | a search ended at the lowest or highest code of its MSB or fine range, or k = 0 |
-
-K, RANGE and QUICK must be held from the start of a measurement until DONE. A change drops DONE
-at once and restarts the measurement two clock edges later.
-
-## Controller
-
-Each pair (configuration j, dither level i) runs 6 MSB steps with the fine code held at 16, then
-6 fine steps. A step takes 1 + ADC_LATENCY cycles: the trial code is applied on a rising edge,
-the ADC samples on the next one, and the decision, keep the bit when ADC_CODE < k, is taken
-ADC_LATENCY cycles later. Configuration j starts the thermometer at unit 8j. A quick measurement
-takes 96 cycles at ADC_LATENCY = 1 (1.92 ms at 50 kHz) and a full one 1536 cycles. After the last
-pair the arrays park at mid-scale, which is a differential output of zero.
-
-| parameter | default | meaning |
-|---|---|---|
-| ADC_LATENCY | 1 | cycles from the ADC's sampling edge to the edge that reads its code |
-| IDLE_CYCLES | 4 | cycles after the reset synchroniser before the first trial |
+`doc/datasheet.md` is the datasheet for a chip team that integrates the IP: pins, modes, timing,
+the test procedure and the results with their plots. `doc/model.md` describes the real-number
+model, its block simulations and its bench, and `doc/flow.md` the controller's run through the
+stock OpenROAD flow with its constraints.
 
 ## Using it
 
 The project needs the `signoff` command of this machine: it is the sign-off of every row, and a
 run is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN means that every
 failure is on the list `signoff/pending`. It also needs xschem, ngspice 45 with d_cosim, Icarus
-Verilog, Verilator, Yosys, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
+Verilog, Verilator, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD
+flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Build the netlists, the layout, the controller and the bench data, then run the function bench
 at typical:
 
     make all && signoff sim signoff/dryspan.toml function --corner tt
 
-Run the tests of the measurement code and the controller (the controller's testbench runs at
-ADC latencies 0, 1 and 2):
+Run the tests of the measurement code, the models and the controller (the controller's
+testbench runs at ADC latencies 0, 1 and 2):
 
     make test
 
 CI (`.ci/run`) builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
-Two sweeps are too long for CI and are run by hand, and their results are committed with the
-failures among them: `make cm-seeds` runs the dc bench over 30 mismatch seeds at tt and slow on
-both ranges into `doc/common_mode_seeds.md`, and `make crossings` runs the settle, loop, startup,
-carry and dc benches once at the crossings of `sweeps/crossings.toml` into `doc/crossings.md`.
-`make picture` redraws `doc/ds_msb_array.png` from the layout.
+Some runs are too long for CI and are run by hand, and their results are committed with the
+failures among them. `make cm-seeds` runs the dc bench over 30 mismatch seeds at tt and slow on
+both ranges into `doc/common_mode_seeds.md`, `make crossings` runs the settle, loop, startup,
+carry and dc benches once at the crossings of `sweeps/crossings.toml` into `doc/crossings.md`,
+and `make model-noise-floor` runs the model over 20 noise seeds without mismatch into
+`doc/model_noise_floor.md`. `make picture` redraws `doc/ds_msb_array.png` from the layout, and
+`make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last
+`signoff run signoff/dryspan.toml`. The plots need matplotlib (Debian's python3-matplotlib, with
+`PLOT_PYTHON=/usr/bin/python3` where the default python3 lacks it).
 
 ## Layout of the repository
 
@@ -199,9 +179,13 @@ carry and dc benches once at the crossings of `sweeps/crossings.toml` into `doc/
 | layout/ | the Magic script that draws ds_msb_array, and the script of its picture |
 | rtl/ | ds_controller |
 | sim/ | the controller's wrapper for ngspice's d_cosim |
-| benches/ | one ngspice deck per bench |
-| tools/dsmeas/ | measurement code that turns a bench's data into its figures |
-| tests/ | tests of the measurement code and the controller; `tests/cases/` holds the bench ADC's INL cases, `tests/faults/` the planted faults |
+| model/ | the real-number models of the stimulus and the ADC, their testbenches, and the block decks of the model's parameters |
+| verify/ | the controller's self-checking logic bench and its reset test |
+| flow/ | the controller's script, settings and constraints for the stock OpenROAD flow |
+| benches/ | one ngspice deck per bench, and the transistor deck of the agree bench |
+| tools/dsmeas/ | measurement code that turns a bench's data into its figures, and the command benches |
+| tools/ | the script of the datasheet's plots |
+| tests/ | tests of the measurement code, the models and the controller; `tests/cases/` holds the ADC INL profiles and other inputs written here, `tests/faults/` the planted faults and the test bugs |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the corners of the crossings, outside the sign-off |
-| doc/ | the design review, the sweeps' results, a note for each design failure met, and the attempts at a missed row |
+| doc/ | the datasheet, the design review, the model and flow notes, the sweeps' results, a note for each design failure met, and the attempts at a missed row |
