@@ -172,7 +172,7 @@ def transistor_outputs(folder, header, netlist, root):
         handle.write(template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
                      .replace("@ROOT@", root).replace("@CODES@", codes))
     try:
-        blocks.ngspice(deck, folder)
+        blocks.ngspice(deck, folder, ["agree.dat"])
         table = rundata.read_table(os.path.join(folder, "agree.dat"), AgreeError)
     except blocks.BlockError as error:
         raise AgreeError(str(error)) from None

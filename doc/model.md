@@ -28,7 +28,7 @@ With `+stimulus_quiet` the noise term is left out. Otherwise each change of the 
 
 ## ADC model
 
-`ds_adc_model` spans 0.5 V p-p on the upper range and 0.25 V p-p on the lower one, centred on zero. Transition k lies at (k - 512 + INL_k) LSB, where INL_k comes from the breakpoints of `+adc_profile=PATH` (linear between them, an ideal ADC without the plusarg). Each sample gets Gaussian noise of `+adc_noise_lsb` (0.25 LSB rms by default) from the same kind of generator, seeded by `+adc_seed`. The ADC samples on the rising edge of CLK and presents the code of the sample taken LATENCY edges earlier, as the controller's own testbench does for latencies 0, 1 and 2. Icarus and Verilator give the same draws.
+`ds_adc_model` spans 0.5 V p-p on the upper range and 0.25 V p-p on the lower one, centred on zero. Transition k lies at (k - 512 + INL_k) LSB, where INL_k comes from the breakpoints of `+adc_profile=PATH` (linear between them, an ideal ADC without the plusarg). Each sample gets Gaussian noise of `+adc_noise_lsb` (0.25 LSB rms by default) from the same generator (`model/ds_random_pkg.sv`), seeded by `+adc_seed`. The ADC samples on the rising edge of CLK and presents the code of the sample taken LATENCY edges earlier, as the controller's own testbench does for latencies 0, 1 and 2. Icarus and Verilator give the same draws.
 
 The model bench runs four profiles, each with a header line:
 
@@ -52,7 +52,7 @@ The true INL of a profile is its transitions by the endpoint fit of T_1 and T_10
 | arrays_noise.sp | .noise of I(SUMP) - I(SUMN) at the top of the ADC span (56 units, dither 3, fine 16), where the bias noise is least balanced |
 | stage_noise.sp | .noise of V_diff and the transimpedance of the stage |
 
-The arrays deck is a DC sweep, because a transient over the same 74 codes took 216 s at slow with the extracted array and the sweep takes 12 s. The stage's operating point at slow comes out of gmin and source stepping in a stray state (SUMP at 0.26 V), so the transfer deck ends on a stair at zero and writes its settled nodes, and the noise deck starts its operating point from them as `.nodeset` lines. The noise deck checks that its outputs sit together near 0.6 V and fails otherwise.
+The arrays deck is a DC sweep, because a transient over the same 74 codes took 216 s at slow with the extracted array and the sweep takes 12 s. The stage's operating point at slow comes out of gmin and source stepping in a stray state (outputs and summing nodes near 0.27 V), which it leaves only after 50 to 200 us. The transfer deck therefore starts with EN low, raises it at 5 us as the startup bench does, and ramps the arrays' common-mode current in from 5 to 25 us; each stair is read only with the outputs' common mode within 50 mV of 0.6 V (`doc/failures/model-transfer-start.md`). It ends on a stair at zero and writes its settled nodes, and the noise deck starts its operating point from them as `.nodeset` lines. The noise deck checks that its outputs sit together near 0.6 V and fails otherwise.
 
 The stimulus noise is the stage's own output noise plus the arrays' current noise through the stage's transimpedance, integrated from 32.6 Hz (the reciprocal of one full T_k measurement of 1536 cycles at 50 kHz) to 10 MHz, taken as the ADC's track bandwidth. It is an estimate, because ngspice's devices are silent in a transient.
 
@@ -74,23 +74,19 @@ Another bench can use the same parts. `dsmeas.blocks.run_blocks(folder)` runs ev
 
 ## Results
 
-The model bench was run in a configuration of its own with the sign-off's cells, at slow with two mismatch samples (`signoff sim CONFIG model --corner slow --samples 2`). The arrays are ds_msb_array as extracted and every other block as its schematic.
+The model bench ran in the sign-off configuration at slow over the 20 mismatch samples of the model_inl_error row (`signoff sim signoff/dryspan.toml model --corner slow --samples 20`), with ds_msb_array as extracted and every other block as its schematic. The largest error of size over the 1023 transitions and the four profiles was 0.12 to 0.31 LSB, the worst -0.314 LSB at sample 8, so every sample meets the 0.4 LSB row and three miss the 0.25 LSB stretch. The quick mode read 0.41 to 0.75 LSB. No search clipped. A sample took 38 to 55 s of CPU for the block simulations, 22 to 26 s to build the model in Verilator and 12 to 13 s for the model's eight runs, with the machine busy.
 
-| sample | inl_error_lsb | signed | quick | noise upper, lower (LSB rms) | unit sigma | CPU: blocks, build, model |
-|---|---|---|---|---|---|---|
-| 1 | 0.305 | -0.305 | 0.924 | 0.280, 0.389 | 0.47% | 33, 17, 11 s |
-| 2 | 0.231 | +0.231 | 0.830 | 0.280, 0.387 | 0.49% | 43, 18, 11 s |
+Outside CI, two samples each at tt and fast (`signoff sim signoff/dryspan.toml model --corner tt,fast --samples 2`) read the figures below. At tt and fast the arrays' DC sweep falls back to gmin stepping at every point, so the block simulations take about three minutes there, against 40 s at slow.
 
-Both samples meet the 0.4 LSB row and miss the 0.25 LSB stretch. The stimulus noise is near three times the 0.1 LSB that the accuracy budget allows it (see `doc/failures/stimulus-noise.md`). The quick mode's error is close to one fine step, because four pairs without dither do not average the fine quantization.
-
-Without mismatch, one run at each corner (`--corner tt,fast --samples 0`, and the noise-floor run at slow) read the figures below. At tt the arrays' DC sweep falls back to gmin stepping at every point and takes about 175 s of the 180 s of block simulations, against 12 s at slow.
-
-| corner | inl_error_lsb | quick | noise upper, lower (LSB rms) | fine span | CPU: blocks, build, model |
+| corner, sample | inl_error_lsb (signed) | quick | noise upper, lower (LSB rms) | fine span | CPU: blocks, build, model |
 |---|---|---|---|---|---|
-| tt | 0.209 | 0.852 | 0.293, 0.441 | -0.16% | 180, 20, 11 s |
-| slow | 0.198 | 0.762 | 0.281, 0.389 | -0.09% | 36, 20, 13 s |
-| fast | 0.197 | 0.835 | 0.324, 0.537 | +0.21% | 43, 22, 13 s |
+| tt, 1 | +0.282 | 0.689 | 0.292, 0.442 | -0.24% | 191, 23, 13 s |
+| tt, 2 | +0.163 | 0.534 | 0.291, 0.439 | -0.04% | 198, 22, 13 s |
+| fast, 1 | +0.236 | 0.623 | 0.324, 0.538 | +0.14% | 172, 25, 12 s |
+| fast, 2 | +0.150 | 0.372 | 0.323, 0.535 | +0.30% | 189, 22, 12 s |
+
+The stimulus noise is three to five times the 0.1 LSB that the accuracy budget allows it (see `doc/failures/stimulus-noise.md`). The quick mode's error is near one fine step, because four pairs without dither do not average the fine quantization.
 
 `make model-noise-floor` runs the search over 20 noise seeds with the parameters of the slow run without mismatch. Its record, `doc/model_noise_floor.md`, has entries from 0.16 to 0.26 LSB, so noise and fine quantization alone take up most of the 0.4 LSB row.
 
-With the planted fault F2 (`tests/faults/fine_top_bit_three_quarters.patch`, the top fine bit at three quarters of its weight) the same two samples read 6.15 and 5.82 LSB.
+With the planted fault F2 (`tests/faults/fine_top_bit_three_quarters.patch`, the top fine bit at three quarters of its weight) samples 1 and 2 at slow read 6.15 and 5.82 LSB, in a run made before the transfer deck's start was mended (`doc/failures/model-transfer-start.md`).
