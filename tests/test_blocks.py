@@ -1,10 +1,10 @@
-import os
-import tempfile
 import unittest
 
 import numpy as np
 
 from dsmeas import blocks
+
+import casefiles
 
 
 def sweep_data(units, dither, fine, remainder, leak=1e-12):
@@ -53,11 +53,7 @@ class ArrayCurrentTest(unittest.TestCase):
 
 class SweepFileTest(unittest.TestCase):
     def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+        return casefiles.write_text(self, text, ".dat")
 
     def test_reads_and_rejects(self):
         good = " v-sweep i(va)\n 0 1e-6\n 1 2e-6\n"

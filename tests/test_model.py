@@ -1,8 +1,8 @@
-import os
-import tempfile
 import unittest
 
 from dsmeas import model
+
+import casefiles
 
 
 def sums_of(transitions, gain=64 * 1.43, offset=20000.0):
@@ -75,11 +75,7 @@ class ListTest(unittest.TestCase):
 
 class SumsFileTest(unittest.TestCase):
     def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+        return casefiles.write_text(self, text, ".txt")
 
     def test_reads_and_counts_clips(self):
         sums, clipped = model.read_sums(self.write("1 0 20800 0\n1 0 20810 1\n512 1 4000 0\n"))
