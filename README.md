@@ -28,22 +28,24 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 
 ## Results
 
-The figures below come from ngspice, in the run of `.ci/run` on a clean clone of commit 9a2b159,
-whose `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with 19 of its 27 spec items met, the
-other 8 on the pending list, and the planted fault F1 caught by output_cm.
-`signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS: DRC clean, LVS matched, and the
-planted fault F3 caught by LVS. ds_msb_array is simulated as extracted from its layout and every
-other block as its schematic with estimated wire loads (signoff calls both "schematic" in a
-configuration of kind models). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's
-mismatch models with fixed seeds. A figure under both ranges is the worse of the two.
+The figures below come from ngspice, or from the real-number model fed by ngspice at the same
+corner and sample, in the run of `.ci/run` on a clean clone of commit 18402cd. Its
+`signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with 28 of its 31 spec items met and the
+other 3 on the pending list, and the planted faults F1 (output_cm), F2 (model_inl_error) and F4
+(logic_bench) all caught. `signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS: DRC clean,
+LVS matched, and the planted fault F3 caught by LVS. ds_msb_array is simulated as extracted from
+its layout and every other block as its schematic with estimated wire loads (signoff calls both
+"schematic" in a configuration of kind models). The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with
+samples use the kit's mismatch models with fixed seeds. A figure under both ranges is the worse
+of the two.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | function: searches found (of 12), bow and missing code | at least 12 | 12, 12 | 12, 12 | 12, 12 |
 | function: mid-scale INL estimate error, bow | at most 1.0 LSB | 0.25 | 0.17 | 0.29 |
 | function: mid-scale INL estimate error, missing code 511 | at most 1.0 LSB | 0.15 | 0.13 | 0.17 |
-| function: CPU time of one run, bow and missing code | | 26.1, 23.4 min | 25.8, 22.7 min | 26.1, 23.2 min |
+| function: CPU time of one run, bow and missing code | | 26.6, 23.7 min | 26.1, 23.3 min | 26.3, 22.6 min |
 | dc: upper-range full scale | at least 0.55 V p-p | 0.698 | 0.731 | 0.655 |
 | dc: output common-mode error, both ranges | at most 25 mV | 1.7 | 1.8 | 4.0 |
 | dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.020 | 0.008 | 0.021 |
@@ -58,15 +60,33 @@ mismatch models with fixed seeds. A figure under both ranges is the worse of the
 | carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.088 | | |
 | carry: fine span, 30 samples (project row) | within 0.27% | -0.47 to +0.25% (pending) | | |
 | unit: unit-current sigma of the extracted array, worst of 10 samples | at most 1% | 0.43 | | |
+| model: INL estimation error, full mode, worst of 1023 transitions and 4 ADC profiles, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.31 | |
+| model: the same in the quick mode, 20 samples (printed) | | | 0.75 | |
+| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0024 | 0.0016 | 0.0010 |
+| agree: fine span, model against transistors (project row) | within 0.05% | -0.004 | -0.002 | -0.012 |
+| agree: major carry step, model against transistors (project row) | within 0.02 fine step | -0.0003 | -0.0009 | -0.0006 |
+| agree: stimulus noise, upper and lower range (project rows, pending) | at most 0.1 LSB rms | 0.29, 0.44 | 0.28, 0.39 | 0.32, 0.54 |
+| logic: failures of the self-checking bench (554397 checks) | 0 | 0 | | |
+| reset: unknown output bits after reset | 0 | 0 | | |
+| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.63 ns, 0.093 ns | | |
 
 The function bench runs the whole stimulus on transistors with the controller in d_cosim
 (Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC with
 a known INL. Its two cases are typed into `tests/cases/`: a bow of 2.0 LSB at mid-scale, and a
 missing code 511 (INL +0.5 LSB below k = 512 and -0.5 LSB from it). Its CPU time is ngspice's own
-analysis time on one thread, with every core of the machine busy. The dc bench took 4.8 to 5.7
-minutes a run, and the startup bench under 3 minutes at every corner. The spec group of the
-dryspan sign-off took 45 minutes of wall time on 8 cores, and the whole `.ci/run`, with F1 and
-the sign-off of ds_msb_array, 58 minutes.
+analysis time on one thread, with every core of the machine busy. The spec group of the dryspan
+sign-off took 52 minutes of wall time on 8 cores, its three planted faults 13 minutes, and the
+whole `.ci/run`, with the sign-off of ds_msb_array, 72 minutes.
+
+The model bench runs its block simulations at its own corner and sample, then the controller
+through the real-number model against an ADC model with 0.25 LSB rms of noise, over all 1023
+transitions with T_1 and T_1023 measured eight times each, for four ADC profiles. A sample at
+slow took 34 to 50 s of CPU for the block simulations, 21 to 23 s to build the model in Verilator
+and 11 to 13 s for its eight runs of the controller. Two samples each at tt and fast, run by hand,
+read 0.28 and 0.16 LSB at tt and 0.24 and 0.15 LSB at fast (`doc/model.md`). The agree bench
+runs the same block simulations and compares the model with the stimulus on transistors at 16
+codes a range. The flow bench took 8.7 minutes of wall time and 12.4 minutes of CPU for the
+whole flow on two threads (`doc/flow.md`).
 
 With the array extracted, the I-to-V bend at tt read 0.020 LSB, where the same bench on the
 schematics had read 0.001 LSB (`doc/failures/iv-bend-hot.md`), and the settling time at slow
@@ -78,7 +98,11 @@ That spread is therefore most likely an error of the unit bench's method and not
 and what raises the bend on the extracted array is still open.
 
 The fine span over 30 samples stays open after three recorded attempts
-(`doc/attempts/fine-span.md`). The output common mode over 30 mismatch seeds, run by hand with
+(`doc/attempts/fine-span.md`). The stimulus noise, an estimate from .noise integrated from
+32.6 Hz to a 10 MHz ADC track bandwidth, is three to five times its 0.1 LSB budget on both
+ranges and stays open after twelve recorded attempts (`doc/attempts/stimulus-noise.md`). The
+best of them halved it with 68900 um2 of added MIM and still missed, so it was not taken in.
+The model's estimation error holds its 0.4 LSB row with this noise. The output common mode over 30 mismatch seeds, run by hand with
 `make cm-seeds` on the schematics, reads -10.4 mV at its worst seed against 25 mV, with a sigma
 of 3.2 to 3.7 mV (`doc/common_mode_seeds.md`). The first design had missed it at -27.8 mV, and
 `doc/attempts/common-mode-seeds.md` tells how the mismatch was traced and sized out. The

@@ -113,36 +113,37 @@ under both ranges is the worse of the two.
 
 | figure | limit | tt | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| INL estimation error, full mode, worst of 1023 transitions and 4 ADC profiles | at most 0.4 LSB (0.25 stretch) | | 0.31 (20 samples) | | model | model 20 |
-| INL estimation error, quick mode | | | 0.75 (20 samples) | | model | model 20 |
-| model against transistors, 16 codes per range | at most 0.1% of full scale | | 0.0016 | 0.0010 | model and transistors | agree |
-| fine span, model against transistors | within 0.05% | | -0.002 | -0.012 | model and transistors | agree |
-| major carry step, model against transistors | within 0.02 fine step | | -0.0009 | -0.0006 | model and transistors | agree |
-| stimulus noise, upper and lower range (estimate from .noise) | at most 0.1 LSB rms | | 0.28, 0.39 | 0.32, 0.54 | transistors | agree |
-| mid-scale INL estimate error, quick mode on transistors, bow and missing code | at most 1.0 LSB | 0.25, 0.15 | 0.17, 0.13 | 0.29, 0.17 | transistors, controller in RTL | CI 9a2b159 |
-| upper-range full scale | at least 0.55 V p-p | 0.698 | 0.731 | 0.655 | transistors | CI 9a2b159 |
-| output common-mode error | at most 25 mV | 1.7 | 1.8 | 4.0 | transistors | CI 9a2b159 |
-| I-to-V bend over the ADC span | at most 0.04 LSB | 0.020 | 0.008 | 0.021 | transistors | CI 9a2b159 |
-| settling to 0.05% after 32 units, 2 pF per side | at most 20 us | 6.4 | 6.4 | 6.9 | transistors | CI 9a2b159 |
-| differential and common-mode loop phase margin | at least 55 and 50 deg | 88.5, 82.8 | 94.1, 86.5 | 82.9, 78.8 | transistors | CI 9a2b159 |
-| bias settled after EN | at most 50 us | 16.4 | 18.3 | 14.1 | transistors | CI 9a2b159 |
-| power at 1.2 V, 27 C | at most 150 uW (90 stretch) | 126.2 | | | transistors | CI 9a2b159 |
-| unit current sigma, worst of 10 samples | at most 1% | 0.43 | | | transistors | CI 9a2b159 |
-| fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.088 | | | transistors | CI 9a2b159 |
-| fine span against 2 MSB steps, 30 samples | within 0.27% | -0.47 to +0.25 | | | transistors | CI 9a2b159 |
-| logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | RTL | logic |
-| controller layout: violations, worst setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 19.6, 0.093 | | | routed layout | flow |
+| INL estimation error, full mode, worst of 1023 transitions and 4 ADC profiles | at most 0.4 LSB (0.25 stretch) | | 0.31 (20 samples) | | model | CI 18402cd |
+| INL estimation error, quick mode | | | 0.75 (20 samples) | | model | CI 18402cd |
+| model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0024 | 0.0016 | 0.0010 | model and transistors | CI 18402cd |
+| fine span, model against transistors | within 0.05% | -0.004 | -0.002 | -0.012 | model and transistors | CI 18402cd |
+| major carry step, model against transistors | within 0.02 fine step | -0.0003 | -0.0009 | -0.0006 | model and transistors | CI 18402cd |
+| stimulus noise, upper and lower range (estimate from .noise) | at most 0.1 LSB rms | 0.29, 0.44 | 0.28, 0.39 | 0.32, 0.54 | transistors | CI 18402cd |
+| mid-scale INL estimate error, quick mode on transistors, bow and missing code | at most 1.0 LSB | 0.25, 0.15 | 0.17, 0.13 | 0.29, 0.17 | transistors, controller in RTL | CI 18402cd |
+| upper-range full scale | at least 0.55 V p-p | 0.698 | 0.731 | 0.655 | transistors | CI 18402cd |
+| output common-mode error | at most 25 mV | 1.7 | 1.8 | 4.0 | transistors | CI 18402cd |
+| I-to-V bend over the ADC span | at most 0.04 LSB | 0.020 | 0.008 | 0.021 | transistors | CI 18402cd |
+| settling to 0.05% after 32 units, 2 pF per side | at most 20 us | 6.4 | 6.4 | 6.9 | transistors | CI 18402cd |
+| differential and common-mode loop phase margin | at least 55 and 50 deg | 88.5, 82.8 | 94.1, 86.5 | 82.9, 78.8 | transistors | CI 18402cd |
+| bias settled after EN | at most 50 us | 16.4 | 18.3 | 14.1 | transistors | CI 18402cd |
+| power at 1.2 V, 27 C | at most 150 uW (90 stretch) | 126.2 | | | transistors | CI 18402cd |
+| unit current sigma, worst of 10 samples | at most 1% | 0.43 | | | transistors | CI 18402cd |
+| fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.088 | | | transistors | CI 18402cd |
+| fine span against 2 MSB steps, 30 samples | within 0.27% | -0.47 to +0.25 | | | transistors | CI 18402cd |
+| logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | RTL | CI 18402cd |
+| controller layout: violations, worst setup and hold slack at slow and fast | 0, 0 ns, 0 ns | 0, 19.6, 0.093 | | | routed layout | CI 18402cd |
 
-The runs: "CI 9a2b159" is the clean-clone `.ci/run` of commit 9a2b159, whose circuits have not
-changed since; "model 20" is `signoff sim signoff/dryspan.toml model --corner slow --samples 20`
-on commit 7e724e5; "agree" is `signoff sim signoff/dryspan.toml agree --corner slow|fast
---samples 0` on commits 7e724e5 and 01a2a07; "logic" is the logic and reset benches through
-`signoff sim` on 7e724e5; "flow" is the flow bench through `signoff sim` on cc0d091.
+Every figure comes from one run, the clean-clone `.ci/run` of commit 18402cd ("CI 18402cd"), in
+which `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN with the three rows below open, and
+`signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS. The plots are drawn from its run
+folders by `make plots`.
 
-Two rows are open. The fine span over 30 samples misses its 0.27% by up to 0.2% after three
-recorded attempts, and the stimulus noise is three to five times its 0.1 LSB budget on the
-estimate that integrates it up to a 10 MHz ADC track bandwidth. Both feed the estimation error,
-which still holds its 0.4 LSB row with margin.
+Three rows are open. The fine span over 30 samples misses its 0.27% by up to 0.2% after three
+recorded attempts, and the stimulus noise is three to five times its 0.1 LSB budget on both
+ranges, on an estimate that integrates it up to a 10 MHz ADC track bandwidth, after twelve. Both
+feed the estimation error, which still holds its 0.4 LSB row with margin. The noise is an
+estimate from ngspice's .noise at a fixed code, because ngspice's devices
+are silent in a transient; the model adds it as a seeded Gaussian term to every sample.
 
 The quick mode's error is near one fine step, because four pairs without dither do not average
 the fine quantization. Use the full mode for a linearity test.
