@@ -74,7 +74,8 @@ IDLE_CYCLES cycles before the first trial, and those (2 + IDLE_CYCLES) periods m
 bias start-up of 50 us at most, so the period must be 8.4 us or more with the default of 4.
 
 K, RANGE and QUICK are captured at the start of a measurement and must be held until DONE. A
-change drops DONE at once and restarts the measurement two clock edges later. EN low powers the
+change drops DONE at once, passes two synchroniser flip-flops, and the new measurement's first
+trial is applied on the third rising edge of CLK after it. EN low powers the
 stimulus down and clears the controller at once, with or without a clock.
 
 ## Test procedure
@@ -96,10 +97,10 @@ with an ADC whose offset exceeds about 50 mV on the upper range (the lowest code
 
 ## Integration
 
-- OUTP and OUTN drive the ADC's input directly. The stage was verified into 2 pF per side; a
-  larger load needs its settling and phase margin checked again.
-- The output common mode is 0.6 V from an internal bandgap, within 25 mV over corners and
-  mismatch.
+- OUTP and OUTN drive the ADC's input directly. The stage's settling and phase margins were
+  simulated into 2 pF per side, and a larger load needs both run again.
+- The output common mode is 0.6 V from an internal bandgap. It stays within 25 mV at every
+  corner and over 30 mismatch seeds at tt and slow.
 - IREF must flow into the pin. Its accuracy sets the full scale, which the endpoint fit removes.
 - The stimulus adds its own noise to the ADC's. Its estimate is given below on both ranges.
 
