@@ -14,6 +14,7 @@ import sys
 
 import numpy as np
 
+from dsmeas.dc import ADC_SPAN
 from dsmeas.rundata import read_table
 from dsmeas.stairs import number
 
@@ -45,7 +46,6 @@ NOISE_LOW = 1.0 / (1536 * 20e-6)
 NOISE_HIGH = 10e6
 NOISE_PER_DECADE = 20
 NOISE_CODE = {"msb": 56, "dither": 3, "fine": 16}
-ADC_SPAN = {1: 0.5, 0: 0.25}
 
 
 class BlockError(Exception):
@@ -101,9 +101,9 @@ def ngspice(deck, folder, outputs):
             raise BlockError(f"{deck}: ngspice reports '{failure}' (see {log})")
 
 
-def table(path, columns):
+def table(path, columns, min_rows=10, scale="time"):
     try:
-        data = read_table(path, BlockError, min_rows=10)
+        data = read_table(path, BlockError, min_rows=min_rows, scale=scale)
     except OSError as problem:
         raise BlockError(f"{path}: {problem.strerror}") from None
     for column in columns:
@@ -131,23 +131,10 @@ def write_array_controls(path, vdd):
 
 def read_sweep(path, columns, points):
     """A DC sweep written by wrdata with wr_singlescale and wr_vecnames, one row per point."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as problem:
-        raise BlockError(f"{path}: {problem.strerror}") from None
-    if not header or header[0] != "v-sweep" or any(column not in header for column in columns):
-        raise BlockError(f"{path}: header {header} lacks the sweep or one of {columns}")
-    try:
-        data = np.array([[float(field) for field in row] for row in rows])
-    except ValueError:
-        raise BlockError(f"{path}: not a number") from None
-    if data.ndim != 2 or data.shape != (points, len(header)) or not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: expected {points} finite rows of {len(header)} columns")
-    if not np.allclose(data[:, 0], np.arange(points)):
-        raise BlockError(f"{path}: sweep points are not 0 to {points - 1}")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    data = table(path, columns, min_rows=points, scale="v-sweep")
+    if len(data["v-sweep"]) != points or not np.allclose(data["v-sweep"], np.arange(points)):
+        raise BlockError(f"{path}: sweep points are not exactly 0 to {points - 1}")
+    return data
 
 
 def array_currents(data):
@@ -262,19 +249,8 @@ def simulate_transfer(folder, header, netlist, upper, common):
 
 def read_spectrum(path, columns):
     """Frequency and the named noise spectra of a wrdata file."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.array([[float(field) for field in line.split()] for line in handle if line.strip()])
-    except OSError as problem:
-        raise BlockError(f"{path}: {problem.strerror}") from None
-    except ValueError:
-        raise BlockError(f"{path}: not a number") from None
-    if not header or header[0] != "frequency" or any(column not in header for column in columns):
-        raise BlockError(f"{path}: header {header} lacks frequency or one of {columns}")
-    if data.ndim != 2 or data.shape[0] < 20 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: too few or non-finite rows")
-    return data[:, 0], [data[:, header.index(column)] for column in columns]
+    data = table(path, columns, min_rows=20, scale="frequency")
+    return data["frequency"], [data[column] for column in columns]
 
 
 def integrated_rms(frequency, density, low=NOISE_LOW, high=NOISE_HIGH):

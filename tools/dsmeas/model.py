@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from dsmeas.benchadc import BenchAdcError, inl_at, read_inl
-from dsmeas.blocks import BlockError, run_blocks
+from dsmeas.blocks import BlockError, noise_lsb, run_blocks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SOURCES = ["rtl/ds_controller.sv", "model/ds_random_pkg.sv", "model/ds_stimulus_model.sv", "model/ds_adc_model.sv", "model/tb_model.sv"]
@@ -248,8 +248,8 @@ def noise_floor_record(rows, names, noise, command):
         "of one run at the slow corner without mismatch, with ds_msb_array as extracted and the other blocks",
         "as schematics. The table therefore shows the estimate's error from ADC noise (0.25 LSB rms), stimulus",
         "noise and fine quantization, with only the systematic errors of the blocks beside them. The stimulus",
-        f"noise of these parameters, an estimate from .noise, is {upper * 1e3:.3f} mV rms ({upper / (0.5 / 1024):.3f} LSB)",
-        f"on the upper range and {lower * 1e3:.3f} mV rms ({lower / (0.25 / 1024):.3f} LSB) on the lower one. Each",
+        f"noise of these parameters, an estimate from .noise, is {upper * 1e3:.3f} mV rms ({noise_lsb(upper, 1):.3f} LSB)",
+        f"on the upper range and {lower * 1e3:.3f} mV rms ({noise_lsb(lower, 0):.3f} LSB) on the lower one. Each",
         "entry is the largest error of size over the 1023 transitions, with its sign, in LSB.",
         "",
         f"Made by {command}.",

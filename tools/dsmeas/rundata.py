@@ -19,13 +19,14 @@ def run_folder_file(name, error):
     return os.path.join(os.environ["SIGNOFF_DIR"], name)
 
 
-def read_table(path, error=ValueError, min_rows=1):
-    """Columns by name of a wrdata file written with wr_singlescale and wr_vecnames (time first).
-    A missing file raises OSError; anything else wrong with it raises error(message)."""
+def read_table(path, error=ValueError, min_rows=1, scale="time"):
+    """Columns by name of a wrdata file written with wr_singlescale and wr_vecnames, with the
+    analysis's scale first (time, frequency or v-sweep). A missing file raises OSError; anything
+    else wrong with it raises error(message)."""
     with open(path) as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise error(f"{path}: no header with time first")
+        if not header or header[0] != scale:
+            raise error(f"{path}: no header with {scale} first")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
