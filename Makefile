@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 
-CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_array ds_dither_array ds_ota ds_feedback
+CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_array ds_dither_array ds_ota ds_feedback ds_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist rtl bench test clean cm-seeds crossings model-noise-floor
@@ -109,8 +109,8 @@ crossings: all
 tests/cases/model_adc_random.txt: tools/dsmeas/adcprofile.py
 	PYTHONPATH=tools $(PYTHON) -m dsmeas.adcprofile $@
 
-# Model noise floor: the model bench's search over 20 noise seeds with the block parameters of one
-# slow run without mismatch. The sign-off configuration must hold the model bench.
+# Model noise floor: the model bench's search over 20 noise seeds on both ranges with the block
+# parameters of one slow run without mismatch. The sign-off configuration must hold the model bench.
 MODEL_CONFIG ?= signoff/dryspan.toml
 MODEL_PROFILES := tests/cases/model_adc_bow.txt tests/cases/model_adc_segments.txt \
     tests/cases/model_adc_random.txt tests/cases/model_adc_missing_code.txt

@@ -7,17 +7,18 @@ Dryspan agree bench, transistor side: the stimulus's differential output at the 
 xdut VDD 0 EN IREF RANGE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 + T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42
 + T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ F0 F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN ds_stimulus
++ F0 F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN READY ds_stimulus
 
 * supply and reference
-* EN is high from the start, as in the dc bench, so that no powered-down state stalls the start.
-vdd VDD 0 {vdd}
-ven en_source 0 {vdd}
-ren en_source EN 1k
+* The supply ramps up in 10 us with EN tied to it, as a chip powers up. Started at full supply
+* with EN high, the operating point at slow came out with the outputs near 0.39 V, which the
+* stage did not leave within the run.
+vdd VDD 0 pwl(0 0 10u {vdd})
+ren VDD EN 1k
 iref 0 IREF 1u
 riref IREF 0 1g
 
-* codes of both ranges behind 2 kOhm, and the SLOT marker for the measurement
+* codes of both ranges behind 2 kOhm, following v(stair), and the settle loop's constants
 .include @CODES@
 
 * ADC input load
@@ -27,10 +28,59 @@ cloadn OUTN 0 2p
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(outp) v(outn) v(slot)
+save v(outp) v(outn) v(stair)
+
+* Read V_diff one interval before each scheduled stair edge and again at the edge. A stair whose
+* two readings differ by more than the bound, or whose outputs are off their common mode, is
+* held by moving the rest of the schedule one interval later, and read again at the new edge;
+* one that has lasted its longest is left, and the measurement fails it. At slow the stage can
+* sit in a state with its outputs near 0.4 V through the first 80 us.
+let present = 0
+let begun = first
+let delay = 0
+let earlier = 0
+let early = 1
+let checks = 0
+let edge = first
+let target = first - interval
+stop when time > $&target
 run
+while present < stairs & checks < most
+  let last = length(time) - 1
+  let now = time[last]
+  let reading = v(outp)[last] - v(outn)[last]
+  let checks = checks + 1
+  if early
+    let early = 0
+  else
+    let middle = (v(outp)[last] + v(outn)[last]) / 2
+    if abs(reading - earlier) < bound & abs(middle - common) < spread | now - begun > longest
+      let present = present + 1
+      if present = stairs
+        break
+      end
+      let begun = now
+      let edge = now + dwell
+      let early = 1
+    else
+      let delay = delay + interval
+      alter @vstair[td] = $&delay
+      let edge = now + interval
+    end
+  end
+  let earlier = reading
+  delete all
+  if early
+    let target = edge - interval
+    stop when time > $&target
+  else
+    stop when time = $&edge
+  end
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
-wrdata agree.dat v(slot) v(outp) v(outn)
+wrdata agree.dat v(stair) v(outp) v(outn)
 .endc
 .end

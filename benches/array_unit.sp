@@ -3,11 +3,11 @@ Dryspan array unit bench: the 64 unit currents of the array alone, one mismatch 
 * supply
 vdd vdd 0 {vdd}
 
-* bias: a replica of ds_bias's, 8 units and the source-drain resistor, fed the 2 uA of its NMOS sink
-xmsrc rs vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=8
-xmcas vbp vbpc rs vdd sg13_lv_pmos w=2u l=4u ng=1 m=8
-xrsd vbp vbpc 0 rppd w=0.5u l=240u m=1 b=0
-ibias vbpc 0 2u
+* bias: a replica of ds_bias's, 16 units and the source-drain resistor, fed the 4 uA of its NMOS sink
+xmsrc rs vbp vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16
+xmcas vbp vbpc rs vdd sg13_lv_pmos w=2u l=4u ng=1 m=16
+xrsd vbp vbpc 0 rppd w=0.5u l=120u m=1 b=0
+ibias vbpc 0 4u
 
 * summing nodes held at 0.6 V, read as ammeters
 vsump sump 0 0.6

@@ -17,7 +17,7 @@ vmsbn msbn 0 0.6
 vsinkp sinkp 0 0.6
 vsinkn sinkn 0 0.6
 
-xbias vdd 0 en iref vbp vbpc iota ivcm sinkp sinkn ds_bias
+xbias vdd 0 en iref vbp vbpc iota ivcm sinkp sinkn ready ds_bias
 xmsb vdd 0 vbp vbpc tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
 + msbp msbn ds_msb_array
 xfine vdd 0 vbp vbpc f0 f1 f2 f3 f4 f5 finep finen ds_fine_array

@@ -5,7 +5,7 @@ Dryspan DC transfer: output common mode over every MSB code, full scale and the 
 xdut VDD 0 EN IREF RANGE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
 + T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42
 + T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 FINE FINE
-+ FINE FINE FINE FINE DITHER DITHER DITHER OUTP OUTN ds_stimulus
++ FINE FINE FINE FINE DITHER DITHER DITHER OUTP OUTN READY ds_stimulus
 
 * supply and reference
 vdd VDD 0 {vdd}
@@ -16,13 +16,12 @@ riref IREF 0 1g
 vrange RANGE 0 {upper*vdd}
 
 * Two staircases of the MSB code, up from 0 to 64 with fine and dither at 0, then down from
-* 64 to 0 with fine at 63 and dither at 7, from tools/dsmeas/stairs.py with their .tran.
+* 64 to 0 with fine at 63 and dither at 7, from tools/dsmeas/stairs.py. The controls follow
+* v(stair), which the loop below moves on once V_diff has settled.
 * A DC sweep stalled in gmin stepping on the upper range, so the codes step in a transient.
 * EN is high from the start, because with EN low the transient at slow on the lower range
-* stopped at 94 ns with 'timestep too small'. The first code is held for 80 us, through the
-* start-up, and the turn at code 64 for 20 us.
-* Every other code lasts 5 us, in which a one-unit step settles to microvolts.
-* CODE and SWEEP carry the schedule to the measurement, which reads each code's last sample.
+* stopped at 94 ns with 'timestep too small'. The first code is read after 80 us, past the
+* start-up.
 .include ../build/bench/dc_codes.spice
 
 * ADC input load
@@ -30,11 +29,59 @@ cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
 .control
-save v(outp) v(outn) v(code) v(sweep)
+set num_threads=1
+save v(outp) v(outn) v(stair)
+
+* Read V_diff one interval before each scheduled stair edge and again at the edge. A stair whose
+* two readings differ by more than the bound is held by moving the rest of the schedule one
+* interval later, and read again at the new edge; one that has lasted its longest is left,
+* and the measurement fails it.
+let present = 0
+let begun = first
+let delay = 0
+let earlier = 0
+let early = 1
+let checks = 0
+let edge = first
+let target = first - interval
+stop when time > $&target
 run
+while present < stairs & checks < most
+  let last = length(time) - 1
+  let now = time[last]
+  let reading = v(outp)[last] - v(outn)[last]
+  let checks = checks + 1
+  if early
+    let early = 0
+  else
+    if abs(reading - earlier) < bound | now - begun > longest
+      let present = present + 1
+      if present = stairs
+        break
+      end
+      let begun = now
+      let edge = now + dwell
+      let early = 1
+    else
+      let delay = delay + interval
+      alter @vstair[td] = $&delay
+      let edge = now + interval
+    end
+  end
+  let earlier = reading
+  delete all
+  if early
+    let target = edge - interval
+    stop when time > $&target
+  else
+    stop when time = $&edge
+  end
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat v(sweep) v(code) v(outp) v(outn)
+wrdata dc.dat v(stair) v(outp) v(outn)
 rusage everything
 .endc
 .end

@@ -84,7 +84,7 @@ vd1 D1 0 0
 vd2 D2 0 {vdd}
 
 * references and arrays
-xbias VDD 0 EN IREF VBP VBPC IOTA IVCM SUMP SUMN ds_bias
+xbias VDD 0 EN IREF VBP VBPC IOTA IVCM SUMP SUMN READY ds_bias
 xvcm VDD 0 EN IVCM VCMR ds_vcm
 xmsb VDD 0 VBP VBPC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 SUMP SUMN ds_msb_array
 xfine VDD 0 VBP VBPC F0 F1 F2 F3 F4 F5 SUMP SUMN ds_fine_array
@@ -99,9 +99,10 @@ vzp XP BP dc 0 ac 0
 vzn XN BN dc 0 ac 0
 vcmi VCM VCMR dc 0 ac 0
 
-* transimpedance stage and ADC load
-xota VDD 0 EN IOTA VCM XP XN OUTP OUTN ds_ota
-xfb VDD 0 RANGE SUMP SUMN OUTP OUTN ds_feedback
+* transimpedance stage, output filter and ADC load
+xota VDD 0 EN IOTA VCM XP XN DRVP DRVN ds_ota
+xfb VDD 0 RANGE SUMP SUMN DRVP DRVN ds_feedback
+xfilter 0 DRVP DRVN OUTP OUTN ds_filter
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
@@ -116,7 +117,7 @@ vprobe xvcmopen.vg xvcmopen.vgx dc 0 ac 0
 iinj 0 xvcmopen.vgx dc 0 ac 0
 
 * start the operating point near the common mode
-.nodeset v(SUMP)=0.6 v(SUMN)=0.6 v(XP)=0.6 v(XN)=0.6 v(OUTP)=0.6 v(OUTN)=0.6
+.nodeset v(SUMP)=0.6 v(SUMN)=0.6 v(XP)=0.6 v(XN)=0.6 v(DRVP)=0.6 v(DRVN)=0.6 v(OUTP)=0.6 v(OUTN)=0.6
 .options method=gear reltol=1e-4
 
 .control

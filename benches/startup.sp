@@ -7,7 +7,7 @@ xdut VDD 0 EN IREF RANGE
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 VDD 0 0 VDD OUTP OUTN ds_stimulus
++ 0 0 0 0 0 VDD 0 0 VDD OUTP OUTN READY ds_stimulus
 
 * supply and reference
 vdd VDD 0 {vdd}

@@ -5,7 +5,10 @@ The plan was reviewed twice by readers who had no part in it, working concrete c
 calculation. Every finding below was accepted. The first review's findings are R1 to R9 and the
 second's are S1 to S5. The first working circuit was then reviewed from its netlists, benches and
 a few short runs outside the locked corners (D1 to D7), and the revised plan once more (E1 to E5).
-No requirement was eased for any of them.
+Once the whole specification stood, the stimulus was read again as a design, with runs in copies
+of the project (G1 to G9), and the plan's revision B was reviewed (H1 to H5). G5, G8, G9 and H3
+belong to the fine rotation, which comes after revision B of the stage. No requirement was eased
+for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +237,96 @@ No requirement was eased for any of them.
        exactly.
      - logic bench (logic_bench row): 0 failures in 554397 checks on the controller; with the F4
        patch, 75631 failures, planted fault F4 in the sign-off.
+   * - G1
+     - The model's noise never varied. In the Verilator build both seeded generators returned one
+       constant draw, because Verilator hands a package task's ``inout`` state to the task as a
+       zeroed local, so the endpoint fit removed the noise and every model figure carried none.
+     - The headline figure was never measured
+     - The generator is a function that returns the new state, and each model updates its own state
+       (failure note model-noise-constant).
+     - ``make test`` runs the Verilator and the Icarus model with two seeds and fails when their
+       sums agree, and fails when the eight sums of T_1 or T_1023 of one run under noise are all
+       equal, for the stimulus noise, the ADC noise and the drift term alone; model_inl_error rerun
+       in CI with working noise.
+   * - G2
+     - The model bench ran the upper range only, yet the lower range has about 1.5 times the
+       stimulus noise in its own LSB.
+     - Misses model_inl_error
+     - The model bench runs the full and the quick mode on both ranges, and inl_error_lsb is the
+       worse range.
+     - model bench, 20 samples at slow, prints inl_error_upper_lsb and inl_error_lower_lsb beside
+       inl_error_lsb (row model_inl_error).
+   * - G3
+     - The stimulus-noise estimate left out the arrays' capacitance at the summing nodes and
+       stopped at 10 MHz, although the ADC's sampler sees the stage's noise up to its own
+       bandwidth: 0.69 LSB rms on the lower range from 32.6 Hz to 1 GHz at tt.
+     - Misses the noise rows by more than thought
+     - The noise rows take the .noise of V(OUTP, OUTN) of the whole stimulus, arrays included, with
+       2 pF per side, from 32.6 Hz to 1 GHz. The stage's revision B adds an RC filter at the
+       outputs and resizes the flicker sources (H1).
+     - stimulus_noise and stimulus_noise_lower at tt, slow and fast, from the agree bench's block
+       simulations; the attempts record on stimulus noise.
+   * - G4
+     - Nothing below 32.6 Hz was in the model, yet a whole test takes 32 s, and a drift between the
+       endpoints, measured first, and the later transitions is not averaged.
+     - The estimate is optimistic
+     - The model adds the spectrum from 0.03 to 32.6 Hz as a slow term, one first-order process per
+       half decade, and measures T_1 and T_1023 at intervals through each mode.
+     - model bench (drift_upper_uv and drift_lower_uv printed); ``tests/test_stimulus_model.py``
+       checks the drift's variance and correlation time and its variation with the seed; the
+       datasheet's test procedure.
+   * - G6
+     - Power was 126 uW against the 90 uW stretch row, 72 uW of it in two class-A output stages of
+       30 uA each.
+     - Misses the stretch row
+     - The output stages run 12 uA each; the RC filter isolates the ADC load and the 28 pF from
+       them, so the stage drives only Rf.
+     - power row at tt (power_stretch); settle and loop at every corner.
+   * - G7
+     - At slow the stage could rest with both outputs near 0.27 V. The cause was the bandgap: its
+       start-up detector read node A, which an NMOS already sees at 0.32 V, so the kick was
+       released before the diodes conducted and VCM sat at 0.16 V.
+     - May not start
+     - The start-up detector compares a copy of the core current against a reference from the IVCM
+       line, so the kick ends only once the core runs (failure note vcm-stray-state).
+     - the supply-ramp bench at tt, slow and fast (rows ramp_startup and ramp_early_trials), which
+       fails a run whose VCM or output common mode ends more than 25 mV from 0.6 V; startup and
+       loop at every corner.
+   * - H1
+     - The 0.1 LSB row on the lower range lies below the floor that 2 pF per side sets, because
+       above the loop's crossover each driver is a diode through its Miller capacitor and its noise
+       reaches the output up past 10 MHz.
+     - Misses the noise rows whatever the loop does
+     - An RC filter between the stage and the pins, 27.4 kOhm per side and 28 pF across OUTP and
+       OUTN, with the loop closed at the stage's side. The flicker sources were lengthened, the
+       bias reference's NMOS family made 1/32 um and the replica doubled. The rows are still missed
+       on the lower range and at fast on the upper range, after seven recorded attempts of revision
+       B.
+     - stimulus_noise_lower and stimulus_noise at every corner (pending with the best figure); the
+       attempts record on stimulus noise.
+   * - H2
+     - Noise below 32.6 Hz had no row: about 0.12 LSB rms on the lower range from 0.03 to 32.6 Hz.
+     - Can fail the model row on the lower range
+     - Project rows stimulus_drift and stimulus_drift_lower at 0.03 LSB rms, the flicker sources
+       sized for them, the model's slow term, and the endpoints measured at intervals.
+     - stimulus_drift and stimulus_drift_lower at every corner (pending where missed); model bench
+       with its slow term.
+   * - H4
+     - With EN tied high the controller was never cleared, so after a supply ramp it could skip its
+       idle wait or raise DONE on a random SUM.
+     - A safety self-test gives a false result after power-up
+     - A power-on reset in ds_bias gives READY, low while VDD ramps, while EN is low and for about
+       36 us after both; the controller is held in reset while EN or READY is low (failure note
+       controller-reset-enable-tied). There are no bias-line filters for it to bypass, because a
+       filter resistor of megaohms carries the gates' leakage (attempts record on stimulus noise).
+     - the reset test with EN high from time zero and READY released alone, and its test bug
+       ``tests/faults/reset_ignores_ready.patch``; the supply-ramp bench with the controller
+       present at every corner (ramp_early_trials).
+   * - H5
+     - A narrower loop breaks the benches that read a staircase after a fixed dwell: a 5 us stair
+       read a false bend of 0.26 and 0.38 LSB at 160 kHz.
+     - False bend; CI time
+     - The dc bench, the model's transfer deck and the agree bench's transistor deck move to the
+       next stair only once two readings agree within a stated bound.
+     - iv_nonlinearity and model_agreement at every corner; ``tests/test_dc.py`` and
+       ``tests/test_stairs.py``; the README's CI time.

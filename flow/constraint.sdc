@@ -44,10 +44,11 @@ set_input_delay 0.0 -clock CLK $held_inputs
 set_max_delay 100.0 -ignore_clock_latency -from $held_inputs
 set_false_path -hold -from $held_inputs
 
-# EN clears the reset synchroniser at once and is released through its two flip-flops.
-set_input_delay 0.0 -clock CLK [get_ports EN]
-set_max_delay 20.0 -ignore_clock_latency -from [get_ports EN]
-set_false_path -hold -from [get_ports EN]
+# EN and READY clear the reset synchroniser at once and are released through its two flip-flops.
+set reset_inputs [get_ports {EN READY}]
+set_input_delay 0.0 -clock CLK $reset_inputs
+set_max_delay 20.0 -ignore_clock_latency -from $reset_inputs
+set_false_path -hold -from $reset_inputs
 
 # SUM, DONE and CLIP are read in another domain, which synchronises DONE before it reads SUM.
 set read_outputs [get_ports {SUM[*] DONE CLIP}]

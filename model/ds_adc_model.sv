@@ -29,14 +29,14 @@ module ds_adc_model #(
     logic loaded = 1'b0;
 
     // One noise draw in LSB a sample
-    task automatic sample_noise(output real lsb);
-        real draw;
-        lsb = 0.0;
-        if (noise_lsb > 0.0) begin
-            gaussian(noise_state, draw);
-            lsb = noise_lsb * draw;
-        end
-    endtask
+    function automatic real sample_noise();
+        logic [63:0] first;
+        if (noise_lsb <= 0.0) return 0.0;
+        noise_state = next_state(noise_state);
+        first = noise_state;
+        noise_state = next_state(noise_state);
+        return noise_lsb * normal(first, noise_state);
+    endfunction
 
     // INL profile
     // Breakpoints 'k inl_lsb' from k = 0 to 1023 with k rising; transitions may meet (a missing
@@ -113,7 +113,7 @@ module ds_adc_model #(
     always @(posedge CLK) begin
         real noise;
         if (loaded) begin
-            sample_noise(noise);
+            noise = sample_noise();
             pipeline[0] <= quantize(VIN, RANGE === 1'b1, noise);
         end
         for (int stage = 1; stage < 4; stage++) pipeline[stage] <= pipeline[stage - 1];
@@ -124,7 +124,7 @@ module ds_adc_model #(
             always @(VIN or RANGE or loaded) begin
                 real noise;
                 if (loaded) begin
-                    sample_noise(noise);
+                    noise = sample_noise();
                     level_code = quantize(VIN, RANGE === 1'b1, noise);
                 end
             end

@@ -14,20 +14,26 @@ package ds_random_pkg;
         return (z == 64'd0) ? 64'd1 : z;
     endfunction
 
-    // xorshift64, then a uniform draw in (0, 1)
-    task automatic uniform(inout logic [63:0] state, output real value);
-        state = state ^ (state << 13);
-        state = state ^ (state >> 7);
-        state = state ^ (state << 17);
-        value = (real'(state >> 11) + 0.5) / 9007199254740992.0;
-    endtask
+    // xorshift64 step
+    // Every model keeps its own state and writes `state = next_state(state)`. A task with the state
+    // as an inout argument lets Verilator turn the module's state into a zeroed local of each
+    // process, so every draw came out the same.
+    function automatic logic [63:0] next_state(input logic [63:0] state);
+        logic [63:0] next;
+        next = state ^ (state << 13);
+        next = next ^ (next >> 7);
+        next = next ^ (next << 17);
+        return next;
+    endfunction
 
-    // Box-Muller: one standard normal draw from two uniform ones
-    task automatic gaussian(inout logic [63:0] state, output real value);
-        real radius, angle;
-        uniform(state, radius);
-        uniform(state, angle);
-        value = $sqrt(-2.0 * $ln(radius)) * $cos(6.283185307179586 * angle);
-    endtask
+    // Uniform value in (0, 1) of one state
+    function automatic real unit_interval(input logic [63:0] state);
+        return (real'(state >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    // Box-Muller: one standard normal value from two successive states
+    function automatic real normal(input logic [63:0] first, input logic [63:0] second);
+        return $sqrt(-2.0 * $ln(unit_interval(first))) * $cos(6.283185307179586 * unit_interval(second));
+    endfunction
 
 endpackage

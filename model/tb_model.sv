@@ -23,7 +23,7 @@ module tb_model;
     real vout;
 
     ds_controller #(.ADC_LATENCY(ADC_LATENCY)) controller (
-        .CLK(clk), .EN(en), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
+        .CLK(clk), .EN(en), .READY(1'b1), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
         .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
     ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .F(f), .D(d), .VOUT(vout));

@@ -3,18 +3,20 @@
 // dither level i, the array code d = 32 d_M + d_L that sits just below the ADC transition T_k,
 // and adds the codes of all pairs into SUM. Each trial is applied on a rising edge, sampled by
 // the ADC on the next one and judged ADC_LATENCY cycles later, so a step takes 1 + ADC_LATENCY
-// cycles. EN low resets everything at once; K, RANGE and QUICK are captured at the start, and
-// DONE is only asserted while they still equal the captured values.
+// cycles. EN low or READY low (the power-on reset of the bias) resets everything at once; K, RANGE
+// and QUICK are captured at the start, and DONE is only asserted while they still equal the
+// captured values.
 
 `timescale 1ns / 1ps
 
 module ds_controller #(
     parameter int ADC_LATENCY = 1,
-    // (2 + IDLE_CYCLES) clock periods after EN must cover the 50 us bias start-up
+    // (2 + IDLE_CYCLES) periods after EN and READY are both up must cover the 50 us bias start-up
     parameter int IDLE_CYCLES = 4
 ) (
     input  logic        CLK,
     input  logic        EN,
+    input  logic        READY,
     input  logic        RANGE,
     input  logic        QUICK,
     input  logic [9:0]  K,
@@ -49,12 +51,15 @@ module ds_controller #(
     endfunction
 
     // Reset synchroniser
-    // EN low clears both stages at once; the release reaches the state machine two edges later.
+    // EN or READY low clears both stages at once; the release reaches the state machine two edges
+    // later. With EN tied high, READY is the only reset after power-up.
     logic [1:0] enable_sync;
-    logic reset_n;
+    logic enabled, reset_n;
 
-    always_ff @(posedge CLK or negedge EN) begin
-        if (!EN) enable_sync <= 2'b00;
+    assign enabled = EN && READY;
+
+    always_ff @(posedge CLK or negedge enabled) begin
+        if (!enabled) enable_sync <= 2'b00;
         else enable_sync <= {enable_sync[0], 1'b1};
     end
 

@@ -17,10 +17,10 @@ module ds_controller_cosim (
     logic [17:0] sum;
     logic done, clip;
 
-    // pins_in: 8 spare, CLK EN RANGE QUICK K[9:0] ADC_CODE[9:0]
+    // pins_in: 7 spare, READY CLK EN RANGE QUICK K[9:0] ADC_CODE[9:0]
     ds_controller controller (
-        .CLK(pins_in[23]), .EN(pins_in[22]), .RANGE(pins_in[21]), .QUICK(pins_in[20]),
-        .K(pins_in[19:10]), .ADC_CODE(pins_in[9:0]),
+        .CLK(pins_in[23]), .EN(pins_in[22]), .READY(pins_in[24]), .RANGE(pins_in[21]),
+        .QUICK(pins_in[20]), .K(pins_in[19:10]), .ADC_CODE(pins_in[9:0]),
         .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 

@@ -6,14 +6,14 @@
 * logic inputs
 * One threshold at vdd/2: a band between two thresholds reads as X, and 0-X-1 is two rising
 * edges in Verilog, so the controller would count each clock edge twice.
-apins_in [ VSS CLK EN RANGE QUICK K9 K8 K7 K6 K5 K4 K3 K2 K1 K0 ADC9 ADC8 ADC7 ADC6 ADC5 ADC4 ADC3
+apins_in [ VSS READY CLK EN RANGE QUICK K9 K8 K7 K6 K5 K4 K3 K2 K1 K0 ADC9 ADC8 ADC7 ADC6 ADC5 ADC4 ADC3
 + ADC2 ADC1 ADC0 ]
-+ [ spare_d clk_d en_d range_d quick_d k9_d k8_d k7_d k6_d k5_d k4_d k3_d k2_d k1_d k0_d adc9_d adc8_d
++ [ spare_d ready_d clk_d en_d range_d quick_d k9_d k8_d k7_d k6_d k5_d k4_d k3_d k2_d k1_d k0_d adc9_d adc8_d
 + adc7_d adc6_d adc5_d adc4_d adc3_d adc2_d adc1_d adc0_d ] ds_logic_in
 .model ds_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 
 * search controller
-acontroller [ spare_d spare_d spare_d spare_d spare_d spare_d spare_d spare_d clk_d en_d range_d quick_d k9_d k8_d k7_d k6_d k5_d k4_d k3_d k2_d k1_d k0_d
+acontroller [ spare_d spare_d spare_d spare_d spare_d spare_d spare_d ready_d clk_d en_d range_d quick_d k9_d k8_d k7_d k6_d k5_d k4_d k3_d k2_d k1_d k0_d
 + adc9_d adc8_d adc7_d adc6_d adc5_d adc4_d adc3_d adc2_d adc1_d adc0_d ]
 + [ t63_d t62_d t61_d t60_d t59_d t58_d t57_d t56_d t55_d t54_d t53_d t52_d t51_d t50_d t49_d
 + t48_d t47_d t46_d t45_d t44_d t43_d t42_d t41_d t40_d t39_d t38_d t37_d t36_d t35_d t34_d
@@ -118,5 +118,5 @@ rd2 d2_a D2 2k
 xstimulus VDD VSS EN IREF RANGE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17
 + T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40
 + T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 F0
-+ F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN ds_stimulus
++ F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN READY ds_stimulus
 .ends dryspan

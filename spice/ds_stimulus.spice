@@ -3,10 +3,10 @@
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
 + T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45
 + T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ F0 F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN
++ F0 F1 F2 F3 F4 F5 D0 D1 D2 OUTP OUTN READY
 
 * references
-xbias VDD VSS EN IREF VBP VBPC IOTA IVCM SUMP SUMN ds_bias
+xbias VDD VSS EN IREF VBP VBPC IOTA IVCM SUMP SUMN READY ds_bias
 xvcm VDD VSS EN IVCM VCM ds_vcm
 
 * current arrays
@@ -18,6 +18,9 @@ xfine VDD VSS VBP VBPC F0 F1 F2 F3 F4 F5 SUMP SUMN ds_fine_array
 xdither VDD VSS VBP VBPC D0 D1 D2 SUMP SUMN ds_dither_array
 
 * transimpedance stage
-xota VDD VSS EN IOTA VCM SUMP SUMN OUTP OUTN ds_ota
-xfb VDD VSS RANGE SUMP SUMN OUTP OUTN ds_feedback
+xota VDD VSS EN IOTA VCM SUMP SUMN DRVP DRVN ds_ota
+xfb VDD VSS RANGE SUMP SUMN DRVP DRVN ds_feedback
+
+* output filter: the loop closes at DRVP and DRVN, the ADC sees OUTP and OUTN
+xfilter VSS DRVP DRVN OUTP OUTN ds_filter
 .ends ds_stimulus

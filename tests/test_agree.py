@@ -22,15 +22,17 @@ def outputs(fine_scale=1.0, carry_shift=0.0, errors=None):
     return result
 
 
-def table(values):
-    """A transient as the bench writes it: each slot an unsettled sample, then its last one."""
-    rows = []
-    for slot, (upper, index, _) in enumerate(agree.schedule_codes()):
-        for vdiff in (0.3, values[(upper, index)]):
-            rows.append((slot, 0.6 + vdiff / 2, 0.6 - vdiff / 2))
-        rows.append((slot + 0.5, 0.6, 0.6))
-    slots, outp, outn = (np.array(column) for column in zip(*rows))
-    return {"time": np.arange(len(rows)) * 1e-6, "v(slot)": slots, "v(outp)": outp, "v(outn)": outn}
+def table(values, moving=None):
+    """A transient as the bench writes it: each stair an unsettled sample, then its final value
+    over its last 3 us; moving maps stairs to the volts by which V_diff still moves there."""
+    rows, time = [], 0.0
+    for stair, (upper, index, _) in enumerate(agree.schedule_codes()):
+        final = values[(upper, index)]
+        for offset, vdiff in ((0.0, 0.3), (1e-6, final - (moving or {}).get(stair, 0.0)), (4e-6, final)):
+            rows.append((time + offset, stair, 0.6 + vdiff / 2, 0.6 - vdiff / 2))
+        time += 4.001e-6
+    time_points, stair, outp, outn = (np.array(column) for column in zip(*rows))
+    return {"time": time_points, "v(stair)": stair, "v(outp)": outp, "v(outn)": outn}
 
 
 class AgreeTest(unittest.TestCase):
@@ -43,18 +45,25 @@ class AgreeTest(unittest.TestCase):
         self.assertEqual(len(agree.schedule_codes()), 2 * 20)
 
     def test_staircase_controls(self):
-        steps, stop = agree.transistor_steps()
+        steps = agree.transistor_steps()
         self.assertEqual(len(steps), 40)
-        self.assertGreater(stop, steps[-1][0])
-        first = steps[0][1]
+        first = steps[0]
         self.assertEqual(first["RANGE"], 1)
         self.assertEqual(sum(first[f"T{unit}"] for unit in range(64)), 0)
         # code 9 of the table: MSB 41 under configuration 1 starts at unit 8
-        state = steps[9][1]
+        state = steps[9]
         self.assertEqual(sum(state[f"T{unit}"] for unit in range(64)), 41)
         self.assertEqual((state["T7"], state["T8"], state["T48"], state["T49"]), (0, 1, 1, 0))
         self.assertEqual([state[f"F{bit}"] for bit in range(6)], [1, 1, 0, 1, 0, 0])
-        self.assertEqual(steps[20][1]["RANGE"], 0)
+        self.assertEqual(steps[20]["RANGE"], 0)
+
+    def test_sources_follow_the_stairs(self):
+        text = " ".join(line[2:] if line.startswith("+ ") else "\n" + line for line in agree.transistor_sources())
+        self.assertIn(".csparam stairs = 40", text)
+        self.assertIn(".csparam bound = 2e-07", text)
+        source = next(line for line in text.splitlines() if line.startswith("brange RANGE_drive 0 v = {vdd} * pwl("))
+        self.assertIn("pwl(v(stair), -1, 1, 19, 1, 20, 0, 40, 0)", source)
+        self.assertIn("rrange RANGE_drive RANGE 2k", text)
 
     def test_each_slot_takes_its_last_sample(self):
         values = outputs()
@@ -70,14 +79,24 @@ class AgreeTest(unittest.TestCase):
         with self.assertRaisesRegex(agree.AgreeError, "common mode"):
             agree.last_samples(data)
 
-    def test_missing_slot_fails(self):
+    def test_missing_stair_fails(self):
         data = table(outputs())
-        keep = data["v(slot)"] < 39
+        keep = data["v(stair)"] < 39
         cut = {name: column[keep] for name, column in data.items()}
-        with self.assertRaises(agree.AgreeError):
+        with self.assertRaisesRegex(agree.AgreeError, "never reached stair 39"):
             agree.last_samples(cut)
         with self.assertRaises(agree.AgreeError):
-            agree.last_samples({"time": data["time"], "v(slot)": data["v(slot)"]})
+            agree.last_samples({"time": data["time"], "v(stair)": data["v(stair)"]})
+
+    def test_unsettled_code_fails(self):
+        # 0.5 uV still moving at the carry's F = 31 on the lower range, against a 0.25 uV bound
+        with self.assertRaisesRegex(agree.AgreeError, "stair 37 has not settled"):
+            agree.last_samples(table(outputs(), moving={37: 0.5e-6}))
+        for moving, worst in (((0.3e-6, 0.6e-6), 30), ((0.6e-6, 0.3e-6), 3)):
+            with self.assertRaisesRegex(agree.AgreeError, f"stair {worst} has not settled"):
+                agree.last_samples(table(outputs(), moving=dict(zip((3, 30), moving))))
+        read = agree.last_samples(table(outputs(), moving={37: 0.2e-6}))
+        self.assertAlmostEqual(read[(0, 17)], outputs()[(0, 17)], places=12)
 
     def test_error_in_percent_of_each_range(self):
         model = outputs(errors={(1, 3): 0.35e-3, (0, 5): 0.35e-3})

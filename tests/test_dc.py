@@ -17,17 +17,23 @@ def sweep(step=0.0109375, common=0.6, bow=None):
     return rows
 
 
-def staircase(sweeps, settle=None):
-    """wrdata text of the transient staircase: for each code an unsettled sample, then the final one.
-    Odd sweeps run down the codes, as in the bench."""
-    lines, time = ["time v(sweep) v(code) v(outp) v(outn)"], 0.0
-    for index, rows in enumerate(sweeps):
-        for code, outp, outn in (reversed(rows) if index % 2 else rows):
-            for value in ((0.0, 1.2), (outp, outn)):
-                time += 1e-6
-                lines.append(f"{time:.9g} {index} {code} {value[0]:.9g} {value[1]:.9g}")
-            time += 1e-6
-            lines.append(f"{time:.9g} {index} {code + 0.5} 0 0")
+def staircase(sweeps, unsettled=None):
+    """wrdata text of the settled transient staircase: each stair starts with an unsettled sample
+    and holds its final value over the last 2 us, except that unsettled maps stairs to the volts
+    by which V_diff still moves there. Odd sweeps run down the codes, as in the bench, and the
+    transient ends at the first code that a sweep lacks."""
+    lines, time = ["time v(stair) v(outp) v(outn)"], 0.0
+    order = [(sweep, code) for sweep in range(len(sweeps))
+             for code in (range(64, -1, -1) if sweep % 2 else range(65))]
+    for stair, (sweep, code) in enumerate(order):
+        if code >= len(sweeps[sweep]):
+            break
+        _, outp, outn = sweeps[sweep][code]
+        moving = (unsettled or {}).get(stair, 0.0)
+        for offset, (high, low) in ((0.0, (0.0, 1.2)), (1e-6, (outp - moving, outn)), (3e-6, (outp, outn))):
+            lines.append(f"{time + offset:.9g} {stair} {high:.9g} {low:.9g}")
+        lines.append(f"{time + 3.001e-6:.9g} {stair + 0.5} 0 0")
+        time += 3.002e-6
     return "\n".join(lines) + "\n"
 
 
@@ -39,17 +45,18 @@ def write(text):
 
 class DcTest(unittest.TestCase):
     def test_full_scale_of_the_upper_range(self):
-        sweeps = dc.read_staircase(write(staircase([sweep()] * 2)))
+        sweeps, drift = dc.read_staircase(write(staircase([sweep()] * 2)))
+        self.assertLess(drift, 1e-9)
         self.assertEqual(len(sweeps), 2)
         self.assertAlmostEqual(dc.full_scale(sweeps[0]), 0.7, places=6)
 
     def test_each_code_takes_its_last_sample(self):
-        sweeps = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61)])))
+        sweeps, _ = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61)])))
         self.assertAlmostEqual(dc.common_mode_error(sweeps), 0.01, places=9)
         self.assertEqual([len(rows) for rows in sweeps], [65] * 2)
 
     def test_downward_sweep_keeps_code_order(self):
-        sweeps = dc.read_staircase(write(staircase([sweep(), sweep(step=0.005)])))
+        sweeps, _ = dc.read_staircase(write(staircase([sweep(), sweep(step=0.005)])))
         self.assertEqual([row[0] for row in sweeps[1]], [float(code) for code in range(65)])
         self.assertAlmostEqual(dc.full_scale(sweeps[1]), 0.32, places=6)
 
@@ -109,9 +116,27 @@ class DcTest(unittest.TestCase):
             dc.read_staircase(write(staircase([sweep()])))
 
     def test_garbled_row_fails(self):
-        path = write(staircase([sweep()] * 2) + "7 0 65 0.6\n")
+        path = write(staircase([sweep()] * 2) + "7 0 0.6\n")
         with self.assertRaises(dc.DcError):
             dc.read_staircase(path)
+
+    def test_unsettled_stair_fails(self):
+        # stair 70 is code 59 of the downward sweep
+        with self.assertRaisesRegex(dc.DcError, "stair 70 has not settled: V_diff moved 5 uV"):
+            dc.read_staircase(write(staircase([sweep()] * 2, unsettled={70: 5e-6})))
+        for moving, worst in (((3e-6, 8e-6), 100), ((8e-6, 3e-6), 3)):
+            with self.assertRaisesRegex(dc.DcError, f"stair {worst} has not settled.*2 stairs over it"):
+                dc.read_staircase(write(staircase([sweep()] * 2, unsettled=dict(zip((3, 100), moving)))))
+        sweeps, drift = dc.read_staircase(write(staircase([sweep()] * 2, unsettled={3: 0.4e-6, 100: 0.7e-6})))
+        self.assertAlmostEqual(drift, 0.7e-6, delta=1e-12)
+
+    def test_unsettled_stair_fails_the_command(self):
+        path = write(staircase([sweep()] * 2, unsettled={12: 2e-6}))
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_UPPER": "1"}), contextlib.redirect_stdout(output), \
+                contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(dc.main([path]), 1)
+        self.assertEqual(output.getvalue(), "")
 
 
 class UpperTest(unittest.TestCase):

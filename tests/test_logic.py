@@ -11,6 +11,7 @@ from dsmeas import logic
 ROOT = logic.ROOT
 RESET_FAULT = os.path.join(ROOT, "tests", "faults", "reset_misses_register.patch")
 CONFIG_FAULT = os.path.join(ROOT, "tests", "faults", "config_start_4j.patch")
+READY_FAULT = os.path.join(ROOT, "tests", "faults", "reset_ignores_ready.patch")
 
 
 def bench_log(latency, label, checks, failed):
@@ -109,6 +110,11 @@ class ResetTest(unittest.TestCase):
 
     def test_register_left_out_of_reset(self):
         rtl = patched_copy(os.path.join(self.folder.name, "copy"), RESET_FAULT)
+        figures = logic.reset_test(rtl, self.folder.name)
+        self.assertGreater(figures["unknowns"], 0)
+
+    def test_ready_ignored_with_enable_tied_high(self):
+        rtl = patched_copy(os.path.join(self.folder.name, "copy"), READY_FAULT)
         figures = logic.reset_test(rtl, self.folder.name)
         self.assertGreater(figures["unknowns"], 0)
 

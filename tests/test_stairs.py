@@ -3,6 +3,8 @@ import re
 import tempfile
 import unittest
 
+import numpy as np
+
 from dsmeas import stairs
 
 
@@ -15,33 +17,116 @@ def value_at(lines, name, time):
     return [value for start, value in points if start < time][-1]
 
 
+def stair_value(lines, name, stair):
+    """Value of a generated stair source at a settled stair, with {vdd} read as 1."""
+    text = " ".join(line[2:] if line.startswith("+ ") else "\n" + line for line in lines)
+    match = re.search(rf"^b{name} \S+ 0 v = (?:\{{vdd\}} \* )?pwl\(v\(stair\),(.*)\) *$", text, re.MULTILINE)
+    words = [float(word) for word in match.group(1).replace(",", " ").split()]
+    points = list(zip(words[0::2], words[1::2]))
+    return [value for where, value in points if where <= stair][-1]
+
+
+def settling(stairs, time_constants, levels, step=0.2e-6, length=12e-6):
+    """A transient of stairs, each settling from the level before to its own with its own time
+    constant over its length, sampled every step."""
+    rows = []
+    for index in range(stairs):
+        start = levels[index - 1] if index else 0.0
+        for time in np.arange(0, length + step / 2, step):
+            value = levels[index] + (start - levels[index]) * np.exp(-time / time_constants[index])
+            rows.append((index * length + time + index * 1e-9, index, 0.6 + value / 2, 0.6 - value / 2))
+    time, stair, outp, outn = (np.array(column) for column in zip(*rows))
+    return {"time": time, "v(stair)": stair, "v(outp)": outp, "v(outn)": outn}
+
+
+class SettleTest(unittest.TestCase):
+    def test_settled_stairs_are_read_at_their_ends(self):
+        levels = [0.01, -0.02, 0.03]
+        data = settling(3, [0.5e-6] * 3, levels)
+        readings, drifts = stairs.settled_readings(data, 3, 1e-6)
+        np.testing.assert_allclose(readings[:, 0] - readings[:, 1], levels, atol=1e-9)
+        self.assertLess(max(drifts), 1e-9)
+
+    def test_drift_over_the_last_interval(self):
+        # a 10 mV step with a 3 us time constant moves 10 mV (e^-10/3 - e^-4) = 173.6 uV in the
+        # last 2 us of a 12 us stair
+        data = settling(2, [0.5e-6, 3e-6], [0.0, 0.01])
+        with self.assertRaisesRegex(stairs.SettleError, "stair 1 has not settled: V_diff moved 174 uV"):
+            stairs.settled_readings(data, 2, 1e-6)
+        _, drifts = stairs.settled_readings(data, 2, 1e-3)
+        self.assertAlmostEqual(drifts[1], 0.01 * (np.exp(-10 / 3) - np.exp(-4)), delta=1e-8)
+
+    def test_the_worst_stair_is_named_in_either_order(self):
+        for constants, worst in (([0.5e-6, 2e-6, 3e-6], 2), ([0.5e-6, 3e-6, 2e-6], 1)):
+            data = settling(3, constants, [0.0, 0.01, 0.02])
+            with self.assertRaisesRegex(stairs.SettleError, f"stair {worst} has not settled.*2 stairs over it"):
+                stairs.settled_readings(data, 3, 1e-6)
+
+    def test_unsettled_then_settled_and_the_reverse(self):
+        for constants, worst in (([3e-6, 0.5e-6], 0), ([0.5e-6, 3e-6], 1)):
+            with self.assertRaisesRegex(stairs.SettleError, f"stair {worst} has not settled"):
+                stairs.settled_readings(settling(2, constants, [0.01, 0.02]), 2, 1e-6)
+
+    def test_missing_short_or_broken_stairs_fail(self):
+        data = settling(3, [0.5e-6] * 3, [0.0, 0.01, 0.02])
+        with self.assertRaisesRegex(stairs.SettleError, "never reached stair 3"):
+            stairs.settled_readings(data, 4, 1e-6)
+        short = settling(2, [0.1e-6] * 2, [0.0, 0.01], length=1.5e-6)
+        with self.assertRaisesRegex(stairs.SettleError, "less than one interval"):
+            stairs.settled_readings(short, 2, 1e-6)
+        split = dict(data, **{"v(stair)": np.where(np.arange(data["time"].size) == 70, 0.0, data["v(stair)"])})
+        with self.assertRaisesRegex(stairs.SettleError, "not one run"):
+            stairs.settled_readings(split, 3, 1e-6)
+        with self.assertRaises(stairs.SettleError):
+            stairs.settled_readings({key: data[key] for key in ("time", "v(stair)", "v(outp)")}, 3, 1e-6)
+
+
 class DcStaircaseTest(unittest.TestCase):
     def setUp(self):
-        self.steps, self.stop = stairs.dc_steps()
+        self.steps = stairs.dc_steps()
         self.lines = stairs.dc_deck()
 
     def test_every_code_up_then_down(self):
-        codes = [(state["SWEEP"], state["CODE"]) for _, state in self.steps]
+        codes = [(state["SWEEP"], state["CODE"]) for state in self.steps]
         self.assertEqual(codes, [(0, code) for code in range(65)] + [(1, code) for code in range(64, -1, -1)])
 
     def test_fine_and_dither_ends(self):
-        for _, state in self.steps:
+        for state in self.steps:
             self.assertEqual((state["FINE"], state["DITHER"]), (state["SWEEP"], state["SWEEP"]))
 
     def test_each_step_moves_one_unit(self):
-        for (_, before), (_, after) in zip(self.steps, self.steps[1:]):
+        for before, after in zip(self.steps, self.steps[1:]):
             moved = sum(before[f"T{unit}"] != after[f"T{unit}"] for unit in range(64))
             self.assertEqual(moved, 0 if after["CODE"] == before["CODE"] else 1)
             self.assertEqual(sum(after[f"T{unit}"] for unit in range(64)), after["CODE"])
 
-    def test_sources_follow_the_schedule(self):
-        for (start, state), (end, _) in zip(self.steps, self.steps[1:] + [(self.stop, None)]):
-            middle = (start + end) / 2
-            self.assertEqual(value_at(self.lines, "vcode", middle), state["CODE"])
-            self.assertEqual(value_at(self.lines, "vt5", middle), state["T5"])
-            self.assertEqual(value_at(self.lines, "vfine", middle), state["FINE"])
-        self.assertEqual(self.lines[-1], f".tran 0.2u {self.stop:.9g} 0 1u")
-        self.assertAlmostEqual(self.stop, 740e-6, places=12)
+    def test_sources_follow_the_stairs(self):
+        for index, state in enumerate(self.steps):
+            self.assertEqual(stair_value(self.lines, "t5", index), state["T5"])
+            self.assertEqual(stair_value(self.lines, "t63", index), state["T63"])
+            self.assertEqual(stair_value(self.lines, "fine", index), state["FINE"])
+
+    def test_loop_constants(self):
+        constants = dict(re.fullmatch(r"\.csparam (\w+) = (\S+)", line).groups()
+                         for line in self.lines if line.startswith(".csparam"))
+        self.assertEqual(int(constants["stairs"]), 130)
+        self.assertEqual(float(constants["first"]), 80e-6)
+        self.assertEqual(float(constants["interval"]), 2e-6)
+        self.assertAlmostEqual(float(constants["bound"]), 0.8e-6, places=12)
+        stop = float(next(line for line in self.lines if line.startswith(".tran")).split()[2])
+        self.assertGreater(stop, 80e-6 + 130 * float(constants["longest"]))
+
+    def test_stair_schedule(self):
+        # stair k > 0 is scheduled 8 us after the last, from 80 us, with a 5 ns edge and a delay
+        text = " ".join(line[2:] if line.startswith("+ ") else "\n" + line for line in self.lines)
+        source = next(line.strip() for line in text.splitlines() if line.startswith("vstair stair 0 pwl("))
+        self.assertTrue(source.endswith(") td=0"))
+        words = [float(word) for word in source[len("vstair stair 0 pwl("):-len(") td=0")].split()]
+        points = list(zip(words[0::2], words[1::2]))
+        self.assertEqual(points[:5], [(0.0, 0.0), (80e-6, 0.0), (80.005e-6, 1.0), (88e-6, 1.0), (88.005e-6, 2.0)])
+        self.assertEqual(len(points), 1 + 2 * 129)
+        self.assertAlmostEqual(points[-1][0], 80e-6 + 128 * 8e-6 + 5e-9, delta=1e-15)
+        self.assertEqual(points[-1][1], 129.0)
 
 
 class PowerStepsTest(unittest.TestCase):

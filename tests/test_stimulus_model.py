@@ -1,12 +1,53 @@
+import math
 import os
 import shutil
 import subprocess
 import tempfile
 import unittest
 
+import numpy as np
+
+from dsmeas import model
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.txt")
+DRIFT = os.path.join(ROOT, "tests", "cases", "model_drift.txt")
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("ds_random_pkg.sv", "ds_stimulus_model.sv", "tb_codes.sv")]
+DRIFT_SOURCES = ["model/ds_random_pkg.sv", "model/ds_stimulus_model.sv", "tests/model/tb_drift.sv"]
+EDGES = (0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 32.6)
+
+
+def edited(lines, noise=None, drift=None):
+    """Parameter lines with noise_RANGE and the drift_RANGE bands replaced: noise as {upper: V},
+    drift as {upper: {band: V}}, every band not given at zero."""
+    result = []
+    for line in lines:
+        fields = line.split()
+        if noise is not None and fields and fields[0] in ("noise_upper", "noise_lower"):
+            line = f"{fields[0]} {noise.get(fields[0] == 'noise_upper', 0.0):.6e}"
+        elif drift is not None and fields and fields[0] in ("drift_upper", "drift_lower"):
+            band = EDGES.index(float(fields[1]))
+            line = f"{fields[0]} {fields[1]} {fields[2]} {drift.get(fields[0] == 'drift_upper', {}).get(band, 0.0):.6e}"
+        result.append(line)
+    return result
+
+
+def time_constant(band):
+    return 1 / (2 * math.pi * math.sqrt(EDGES[band] * EDGES[band + 1]))
+
+
+def deviations(path):
+    """V_diff of a tb_drift run less the mean at each of its two codes."""
+    data = np.loadtxt(path)
+    values = data[:, 2].copy()
+    for code in (16, 17):
+        chosen = data[:, 1] == code
+        values[chosen] -= values[chosen].mean()
+    return values
+
+
+def correlation(values, lag):
+    return float(np.mean(values[:-lag] * values[lag:]) / np.mean(values * values))
 
 # range, T, F, D and the ideal V_diff: 21.875 kOhm (upper) or 10.9375 kOhm (lower) times I_diff
 CODES = [
@@ -64,12 +105,116 @@ class StimulusModelTest(unittest.TestCase):
                            for line in lines],
             lambda lines: [line for line in lines if not line.startswith("curve_lower")],
             lambda lines: lines[:20],
+            lambda lines: [line for line in lines if not line.startswith("drift_lower 1 3 ")],
+            lambda lines: lines + ["drift_upper 0.3 1 0"],
+            lambda lines: [line.replace("drift_upper 3 10 ", "drift_upper 10 3 ") for line in lines],
+            lambda lines: [line.replace("drift_upper 0.03 0.1 ", "drift_upper 30 100 ") for line in lines],
+            lambda lines: [line.replace("drift_lower 10 32.6 0", "drift_lower 10 32.6") for line in lines],
+            lambda lines: [line.replace("drift_lower 0.1 0.3 0", "drift_lower 0.1 0.3 0 1") for line in lines],
+            lambda lines: [line.replace("drift_upper 0.3 1 0", "drift_upper 0.3 1 -1e-6") for line in lines],
+            lambda lines: [line.replace("drift_upper 1 3 0", "drift_upper 1 3 x") for line in lines],
+            lambda lines: [line.replace("drift_upper ", "drift_middle ") for line in lines],
         ]
         for edit in edits:
             failed, _ = self.run_model(self.garbled(edit))
             self.assertTrue(failed)
         failed, _ = self.run_model(os.path.join(self.folder, "missing.txt"))
         self.assertTrue(failed)
+
+
+class DriftTest(unittest.TestCase):
+    """The noise terms in time, in the Verilator build that the model bench uses."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.image = model.compile_model(cls.folder, "tb_drift", DRIFT_SOURCES)
+        with open(IDEAL) as handle:
+            cls.lines = handle.read().splitlines()
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def parameters(self, name, noise=None, drift=None):
+        path = os.path.join(self.folder, f"{name}.txt")
+        with open(path, "w") as handle:
+            handle.write("\n".join(edited(self.lines, noise, drift)) + "\n")
+        return path
+
+    def run_drift(self, parameters, samples, step_us, seed=1, image=None, extra=()):
+        out = os.path.join(self.folder, f"drift_{seed}.txt")
+        if os.path.exists(out):
+            os.remove(out)
+        command = ["vvp", "-n", image] if image else [self.image]
+        result = subprocess.run([*command, f"+stimulus={parameters}", f"+out={out}", f"+samples={samples}",
+                                 f"+step_us={step_us}", f"+stimulus_seed={seed}", *extra],
+                                capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        if result.returncode != 0 or "FATAL" in text.upper() or f"tb_drift: {samples} samples" not in text:
+            return None
+        return out
+
+    def test_fast_band_variance_and_time_constant(self):
+        # 3 to 10 Hz: tau = 29.1 ms, sampled every 1 ms for 60 s; the lower range holds another band
+        path = self.parameters("fast_band", drift={1: {4: 100e-6}, 0: {0: 300e-6}})
+        values = deviations(self.run_drift(path, 60000, 1000))
+        self.assertAlmostEqual(np.var(values) / 1e-8, 1.0, delta=0.15)
+        lag = round(time_constant(4) / 1e-3)
+        self.assertAlmostEqual(correlation(values, lag), math.exp(-1), delta=0.07)
+
+    def test_slow_band_on_the_lower_range(self):
+        # 0.03 to 0.1 Hz: tau = 2.91 s, sampled every 20 ms for 4000 s
+        path = self.parameters("slow_band", drift={0: {0: 50e-6}, 1: {5: 300e-6}})
+        values = deviations(self.run_drift(path, 200000, 20000, extra=["+lower"]))
+        self.assertAlmostEqual(np.var(values) / 2.5e-9, 1.0, delta=0.2)
+        lag = round(time_constant(0) / 20e-3)
+        self.assertAlmostEqual(correlation(values, lag), math.exp(-1), delta=0.08)
+
+    def test_bands_add_in_power(self):
+        rms = {band: (10 + 5 * band) * 1e-6 for band in range(6)}
+        path = self.parameters("all_bands", drift={1: rms})
+        values = deviations(self.run_drift(path, 200000, 20000))
+        total = sum(value ** 2 for value in rms.values())
+        self.assertAlmostEqual(np.var(values) / total, 1.0, delta=0.15)
+
+    def test_fast_noise_is_fresh_each_sample(self):
+        path = self.parameters("white", noise={1: 100e-6})
+        values = deviations(self.run_drift(path, 20000, 20))
+        self.assertAlmostEqual(np.std(values) / 100e-6, 1.0, delta=0.05)
+        self.assertLess(abs(correlation(values, 1)), 0.05)
+
+    def test_seeds_differ_and_off_switches(self):
+        first = np.loadtxt(self.run_drift(DRIFT, 2000, 1000, seed=1))
+        second = np.loadtxt(self.run_drift(DRIFT, 2000, 1000, seed=2))
+        self.assertGreater(np.std(first[:, 2] - second[:, 2]), 1e-5)
+        path = self.parameters("drift_only", drift={1: {band: 20e-6 for band in range(6)}})
+        first = deviations(self.run_drift(path, 2000, 1000, seed=1))
+        second = deviations(self.run_drift(path, 2000, 1000, seed=2))
+        self.assertGreater(np.std(first - second), 5e-6)
+        for extra in (["+stimulus_no_drift"], ["+stimulus_quiet"]):
+            self.assertLess(np.max(np.abs(deviations(self.run_drift(path, 2000, 1000, extra=extra)))), 1e-15)
+
+    def test_icarus_gives_the_same_draws(self):
+        image = os.path.join(self.folder, "tb_drift.vvp")
+        subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_drift", "-o", image,
+                        *[os.path.join(ROOT, source) for source in DRIFT_SOURCES]], check=True, capture_output=True)
+        icarus = [np.loadtxt(self.run_drift(DRIFT, 2000, 1000, seed=seed, image=image)) for seed in (1, 2)]
+        verilator = np.loadtxt(self.run_drift(DRIFT, 2000, 1000, seed=1))
+        self.assertGreater(np.std(icarus[0][:, 2] - icarus[1][:, 2]), 1e-5)
+        np.testing.assert_allclose(icarus[0][:, 2], verilator[:, 2], rtol=0, atol=1e-12)
+
+    def test_missing_or_garbled_drift_fails(self):
+        self.assertIsNotNone(self.run_drift(IDEAL, 10, 1000))
+        for name, edit in (("missing", lambda line: not line.startswith("drift_upper 10 ")),
+                           ("garbled", lambda line: True)):
+            lines = [line for line in self.lines if edit(line)]
+            if name == "garbled":
+                lines = [line.replace("drift_lower 0.3 1 0", "drift_lower 0.3 1") for line in lines]
+            path = os.path.join(self.folder, f"{name}.txt")
+            with open(path, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            self.assertIsNone(self.run_drift(path, 10, 1000))
 
 
 if __name__ == "__main__":

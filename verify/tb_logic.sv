@@ -11,6 +11,7 @@ module tb_logic;
 
     logic clk = 1'b0;
     logic en = 1'b0;
+    logic ready = 1'b0;
     logic range_pin = 1'b1;
     logic quick = 1'b1;
     logic [9:0] k = 10'd512;
@@ -31,7 +32,7 @@ module tb_logic;
     assign adc_code = (standin_limit >= 0) ? standin_code : model_code;
 
     ds_controller #(.ADC_LATENCY(ADC_LATENCY), .IDLE_CYCLES(IDLE_CYCLES)) dut (
-        .CLK(clk), .EN(en), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
+        .CLK(clk), .EN(en), .READY(ready), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
         .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 
@@ -178,7 +179,7 @@ module tb_logic;
     logic ref_clip = 1'b0;
     int ref_prediction;
 
-    logic seen_en;
+    logic seen_enabled;
     logic [9:0] seen_adc, seen_k;
     logic seen_range, seen_quick;
 
@@ -260,18 +261,18 @@ module tb_logic;
     endtask
 
     always @(negedge clk) begin
-        seen_en = en;
+        seen_enabled = en && ready;
         seen_adc = adc_code;
         seen_k = k;
         seen_range = range_pin;
         seen_quick = quick;
     end
 
-    always @(negedge en) ref_reset();
+    always @(negedge en or negedge ready) ref_reset();
 
     // A change of K, RANGE or QUICK during a measurement restarts it on the third edge
     always @(posedge clk) begin
-        if (!seen_en) begin
+        if (!seen_enabled) begin
             ref_reset();
         end else if (ref_phase == REF_OFF) begin
             ref_edges++;
@@ -389,15 +390,31 @@ module tb_logic;
         final_checks(what);
     endtask
 
-    // EN dropped between edges: everything reset at once, held while low, and a new start after
-    task automatic enable_drop(input int cycles, input int k_next, input logic range_next, input logic quick_next);
+    // READY follows EN into the bias start-up: it rises a few edges after EN and 0.4 period off
+    // EN's own phase, so that the two releases are told apart.
+    task automatic enable_then_ready(input int ready_edges);
+        en = 1'b1;
+        repeat (ready_edges) @(posedge clk);
+        #(PERIOD * 0.4);
+        ready = 1'b1;
+    endtask
+
+    // EN, or READY alone, dropped between edges: everything reset at once, held while low, and a
+    // new start after
+    task automatic enable_drop(input int cycles, input logic ready_only, input int k_next, input logic range_next,
+                               input logic quick_next);
         string what;
-        what = $sformatf("EN dropped at cycle %0d, then k=%0d", cycles, k_next);
+        what = $sformatf("%s dropped at cycle %0d, then k=%0d", ready_only ? "READY" : "EN", cycles, k_next);
         predict(k_next, range_next, quick_next);
         repeat (cycles) @(posedge clk);
         check(EVENT, ref_phase == REF_SEARCH, $sformatf("%s: measurement not running at the drop", what));
         #(PERIOD * 0.3);
-        en = 1'b0;
+        if (ready_only) begin
+            ready = 1'b0;
+        end else begin
+            en = 1'b0;
+            #5 ready = 1'b0;
+        end
         #1;
         check(EVENT, t === rule(32, 0) && f === 6'd16 && d === 3'd4,
               $sformatf("%s: arrays not parked at once", what));
@@ -408,7 +425,11 @@ module tb_logic;
         quick = quick_next;
         repeat (3) @(posedge clk);
         #(PERIOD / 4);
-        en = 1'b1;
+        if (ready_only) begin
+            #(PERIOD * 0.15) ready = 1'b1;
+        end else begin
+            enable_then_ready(2);
+        end
         wait_finished(what);
         final_checks(what);
     endtask
@@ -427,11 +448,11 @@ module tb_logic;
         // The ADC model draws noise unless told otherwise, so predictions need +adc_noise_lsb=0
         exact = $value$plusargs("adc_noise_lsb=%f", noise) && noise == 0.0;
 
-        // Power-up with EN low, then the first measurement
+        // Power-up with EN and READY low, then the first measurement
         predict(512, 1'b1, 1'b1);
         repeat (3) @(posedge clk);
         #(PERIOD / 4);
-        en = 1'b1;
+        enable_then_ready(3);
         wait_finished("first measurement after power-up");
         final_checks("first measurement after power-up");
 
@@ -465,11 +486,13 @@ module tb_logic;
         change_mid_search(90, 1'b0, 1'b0, 40, 90, 1'b0, 1'b1);
         change_mid_search(900, 1'b1, 1'b1, 4, 150, 1'b1, 1'b0);
 
-        // EN dropped mid-search
+        // EN or READY dropped mid-search
         set_inputs(777, 1'b1, 1'b0);
-        enable_drop(123, 222, 1'b1, 1'b1);
+        enable_drop(123, 1'b0, 222, 1'b1, 1'b1);
         set_inputs(512, 1'b0, 1'b1);
-        enable_drop(9, 830, 1'b0, 1'b0);
+        enable_drop(9, 1'b0, 830, 1'b0, 1'b0);
+        set_inputs(64, 1'b1, 1'b1);
+        enable_drop(30, 1'b1, 65, 1'b1, 1'b0);
 
         $display("logic L=%0d %s: %0d measurements, %0d trials", ADC_LATENCY, label, measurements, trials);
         $display("logic L=%0d %s: failed %0d against the cycle reference, %0d against the predictions,",

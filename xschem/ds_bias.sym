@@ -42,5 +42,8 @@ T {SUMP} -55 154 0 0 0.2 0.2 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=SUMN dir=inout}
 L 4 -80 180 -60 180 {}
 T {SUMN} -55 174 0 0 0.2 0.2 {}
-T {@symname} -50 200 0 0 0.25 0.25 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=READY dir=out}
+L 4 -80 200 -60 200 {}
+T {READY} -55 194 0 0 0.2 0.2 {}
+T {@symname} -50 220 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

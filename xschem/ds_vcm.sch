@@ -153,9 +153,9 @@ T {weak pull-up, about 50 nA} -140 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 950 0 0 {name=MSDT l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 920 0 0 {name=l91 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -180 980 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -220 950 0 0 {name=l93 sig_type=std_logic lab=A}
+C {lab_pin.sym} -220 950 0 0 {name=l93 sig_type=std_logic lab=Z}
 C {lab_pin.sym} -180 950 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {releases when A reaches a VBE} -140 940 0 0 0.15 0.15 {}
+T {releases once the core carries about three quarters of its current} -140 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 950 0 0 {name=MSOF l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 920 0 0 {name=l95 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 120 980 0 0 {name=l96 sig_type=std_logic lab=VSS}
@@ -167,3 +167,16 @@ C {lab_pin.sym} 420 980 0 0 {name=l100 sig_type=std_logic lab=A}
 C {lab_pin.sym} 380 950 0 0 {name=l101 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 420 950 0 0 {name=l102 sig_type=std_logic lab=VSS}
 T {source on A: reverse VGS once started, so no leakage into VG} 460 940 0 0 0.15 0.15 {}
+T {start-up release by current: A conducts from 0.32 V, before the diodes do at -40 C, so it cannot tell a stray state} -200 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1200 0 0 {name=MSCP l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 1170 0 0 {name=l301 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -180 1230 0 0 {name=l302 sig_type=std_logic lab=Z}
+C {lab_pin.sym} -220 1200 0 0 {name=l303 sig_type=std_logic lab=VG}
+C {lab_pin.sym} -180 1200 0 0 {name=l304 sig_type=std_logic lab=VDD}
+T {copy of the core current, a quarter of MA} -140 1190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1350 0 0 {name=MSRF l=4u w=1.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 1320 0 0 {name=l305 sig_type=std_logic lab=Z}
+C {lab_pin.sym} -180 1380 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -220 1350 0 0 {name=l307 sig_type=std_logic lab=NB}
+C {lab_pin.sym} -180 1350 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {reference from the IVCM line: Z rises once the copy exceeds it} -140 1340 0 0 0.15 0.15 {}

@@ -9,7 +9,8 @@ module tb_ds_controller;
 
     logic clk = 1'b0;
     logic clock_running = 1'b1;
-    logic en = 1'b0;
+    logic en = 1'b1;
+    logic ready = 1'b0;
     logic range_pin = 1'b1;
     logic quick = 1'b1;
     logic [9:0] k = 10'd512;
@@ -24,7 +25,7 @@ module tb_ds_controller;
     int checks = 0;
 
     ds_controller #(.ADC_LATENCY(ADC_LATENCY)) dut (
-        .CLK(clk), .EN(en), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
+        .CLK(clk), .EN(en), .READY(ready), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
         .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 
@@ -127,7 +128,7 @@ module tb_ds_controller;
               $sformatf("%s: arrays not parked at mid-scale after DONE", label));
     endtask
 
-    // Edges from EN rising to the first trial: two synchroniser edges, then four idle cycles
+    // Edges from the release to the first trial: two synchroniser edges, then four idle cycles
     task automatic check_idle_start(input string label);
         int edges;
         edges = 0;
@@ -136,7 +137,7 @@ module tb_ds_controller;
             #1;
             edges++;
         end
-        check(edges == 6, $sformatf("%s: first trial on edge %0d after EN, expected 6", label, edges));
+        check(edges == 6, $sformatf("%s: first trial on edge %0d after the release, expected 6", label, edges));
     endtask
 
     // One captured pin changed 1 ns after an edge while DONE is high: DONE must drop at once
@@ -175,8 +176,14 @@ module tb_ds_controller;
     initial begin
         logic finished;
 
-        #(PERIOD * 2.25);
-        en = 1'b1;
+        // Power-up with EN high from time zero: READY alone holds the reset, and the first edge
+        // clears what the flip-flops came up with
+        #(PERIOD * 1.75);
+        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4 && sum == 0 && done === 1'b0
+              && clip === 1'b0, "power-up with READY low: outputs not parked and cleared after an edge");
+        #(PERIOD * 2.5);
+        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4, "READY low: a trial was applied");
+        ready = 1'b1;
         check_idle_start("power-up");
 
         // Quick and full measurements at both ends and mid-scale
@@ -226,6 +233,21 @@ module tb_ds_controller;
         check_idle_start("after 15 us EN low");
         wait_done(200, finished);
         check(finished && sum == 18'(expected_sum(600, 1'b1)), "after 15 us EN low: wrong result");
+
+        // READY low for 15 us between two edges with EN high
+        k = 10'd601;
+        repeat (25) @(posedge clk);
+        #(PERIOD * 0.3);
+        ready = 1'b0;
+        #1;
+        check(!done && sum == 0 && !clip, "READY low between edges: DONE, SUM or CLIP not cleared at once");
+        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4, "READY low: arrays not parked");
+        #(15000.0);
+        check(!done && sum == 0, "READY low: DONE or SUM not held at zero");
+        ready = 1'b1;
+        check_idle_start("after 15 us READY low");
+        wait_done(200, finished);
+        check(finished && sum == 18'(expected_sum(601, 1'b1)), "after 15 us READY low: wrong result");
 
         // CLK stopped across an EN low
         k = 10'd900;

@@ -25,13 +25,16 @@ CODES = [
 # Fine span and major carry at mid-scale: fine codes 0, 31, 32 and 63 under MSB 32, dither 4
 FINE_CODES = [Code(32, 0, 4, fine) for fine in (0, 31, 32, 63)]
 
-# Transistor staircase: both ranges, upper first; every code is read with the outputs' common
-# mode near 0.6 V, so that no figure comes from a stage that has not started
+# Transistor staircase: both ranges, upper first, each code read once settled and with the
+# outputs' common mode near 0.6 V, so that no figure comes from a stage that has not started.
+# A bound of 0.25 uV leaves at most 0.15 uV a reading, under 0.001 fine step of the lower
+# range against the 0.02 fine step carry row.
 COMMON_MODE = 0.6
 COMMON_MODE_SPREAD = 0.05
 START = 80e-6
-DWELL = 12e-6
-LONG_DWELL = 30e-6
+DWELL = 8e-6
+BOUND = 0.25e-6
+LONGEST = 60e-6
 RANGES = (1, 0)
 
 
@@ -51,55 +54,36 @@ def control_state(code):
 
 
 def transistor_steps():
-    """Staircase steps (time, state) with RANGE, and INDEX and SLOT to find each code's last sample,
-    and the stop time. A jump of a range, or back to mid-scale for the fine codes, dwells longer."""
-    steps, time = [], 0.0
-    for slot, (upper, index, code) in enumerate(schedule_codes()):
-        state = {**control_state(code), "RANGE": upper, "INDEX": index, "SLOT": slot}
-        steps.append((time, state))
-        if slot == 0:
-            time += START
-        elif index in (0, len(CODES)):
-            time += LONG_DWELL
-        else:
-            time += DWELL
-    return steps, time
+    """The state of every stair, with RANGE, in the order of schedule_codes()."""
+    return [{**control_state(code), "RANGE": upper} for upper, _, code in schedule_codes()]
 
 
 def transistor_sources():
-    """PWL control sources behind 2 kOhm, and the INDEX and SLOT markers, with the .tran line."""
-    steps, stop = transistor_steps()
+    """Control sources following v(stair) behind 2 kOhm, with the loop's constants and the .tran line."""
+    steps = transistor_steps()
     controls = ([f"T{unit}" for unit in range(stairs.UNITS)] + [f"F{bit}" for bit in range(6)]
                 + [f"D{bit}" for bit in range(3)] + ["RANGE"])
-    changes = stairs.schedule(steps, controls + ["INDEX", "SLOT"])
-    lines = []
+    lines = stairs.settle_header(len(steps), START, DWELL, BOUND, LONGEST,
+                                 stairs.longest_run(len(steps), START, LONGEST))
+    lines += [f".csparam common = {stairs.number(COMMON_MODE)}", f".csparam spread = {stairs.number(COMMON_MODE_SPREAD)}"]
     for name in controls:
-        lines += stairs.source(f"v{name.lower()}", f"{name}_drive", changes[name])
+        lines += stairs.stair_source(name.lower(), f"{name}_drive", [state[name] for state in steps])
     lines += stairs.drivers(controls)
-    lines += stairs.source("vindex", "INDEX", changes["INDEX"], logic=False)
-    lines += stairs.source("vslot", "SLOT", changes["SLOT"], logic=False)
-    lines.append(f".tran 0.2u {stairs.number(stop)} 0 1u")
     return lines
 
 
 def last_samples(table):
-    """Vdiff of each slot's last sample, from the columns time, v(slot), v(outp), v(outn) of the
-    transient, as {(range, index): volts}; a slot that was never reached is an error."""
+    """Vdiff of each stair once settled, from the columns time, v(stair), v(outp), v(outn) of the
+    transient, as {(range, index): volts}; a stair never reached or never settled is an error."""
+    schedule = schedule_codes()
     try:
-        slots, outp, outn = table["v(slot)"], table["v(outp)"], table["v(outn)"]
-    except KeyError as missing:
-        raise AgreeError(f"transient lacks {missing}") from None
-    last = {}
-    for slot, high, low in zip(slots, outp, outn):
-        if abs(slot - round(slot)) < 0.01:
-            last[round(slot)] = (high, low)
+        readings, _ = stairs.settled_readings(table, len(schedule), BOUND)
+    except stairs.SettleError as problem:
+        raise AgreeError(str(problem)) from None
     result = {}
-    for slot, (upper, index, _) in enumerate(schedule_codes()):
-        if slot not in last:
-            raise AgreeError(f"the transient never reached slot {slot} (range {upper}, code {index})")
-        high, low = last[slot]
+    for slot, ((upper, index, _), (high, low)) in enumerate(zip(schedule, readings)):
         if abs((high + low) / 2 - COMMON_MODE) > COMMON_MODE_SPREAD:
-            raise AgreeError(f"common mode {(high + low) / 2:.3f} V at slot {slot} (range {upper}, code {index})")
+            raise AgreeError(f"common mode {(high + low) / 2:.3f} V at stair {slot} (range {upper}, code {index})")
         result[(upper, index)] = high - low
     return result
 
@@ -215,7 +199,8 @@ def main():
         for key in sorted(modelled):
             handle.write(f"{key[0]} {key[1]} {modelled[key]:.9g} {transistors[key]:.9g}\n")
     print_figures(values)
-    print_figures({name: block_figures[name] for name in ("noise_upper_lsb", "noise_lower_lsb")})
+    print_figures({name: block_figures[name]
+                   for name in ("noise_upper_lsb", "noise_lower_lsb", "drift_upper_lsb", "drift_lower_lsb")})
     return 0
 
 

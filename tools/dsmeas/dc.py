@@ -4,6 +4,10 @@ nonlinearity of the current-to-voltage transfer over the ADC's span."""
 import os
 import sys
 
+import numpy as np
+
+from dsmeas import rundata, stairs
+
 CODES = 65
 COMMON_MODE = 0.600
 ADC_SPAN = {1: 0.5, 0: 0.25}
@@ -15,30 +19,28 @@ class DcError(ValueError):
 
 
 def read_staircase(path, sweeps=2):
-    """Rows of (code, outp, outn) for each sweep, from a wrdata file of v(sweep), v(code), v(outp),
-    v(outn) over a transient staircase. Each code's value is its last sample before the next code."""
+    """Rows of (code, outp, outn) for each sweep, from a wrdata file of v(stair), v(outp), v(outn)
+    over the settled staircase of stairs.dc_steps(), and the worst stair's drift over the last
+    settle interval. Each code is read at the end of its stair, and a stair that had not
+    settled to stairs.DC_BOUND fails."""
     try:
-        lines = open(path).read().splitlines()
+        data = rundata.read_table(path, DcError)
     except OSError as error:
         raise DcError(f"{path}: {error.strerror}") from None
-    if not lines or len(lines[0].split()) != 5:
-        raise DcError(f"{path}: expected a header of time, v(sweep), v(code), v(outp), v(outn)")
-    last = {}
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            _, sweep, code, outp, outn = (float(word) for word in line.split())
-        except ValueError:
-            raise DcError(f"{path}:{number}: expected five numbers in {line!r}") from None
-        if abs(sweep - round(sweep)) > 0.01 or abs(code - round(code)) > 0.01:
-            continue
-        last[(round(sweep), round(code))] = (float(round(code)), outp, outn)
+    steps = stairs.dc_steps()
+    try:
+        readings, drifts = stairs.settled_readings(data, len(steps), stairs.DC_BOUND)
+    except stairs.SettleError as problem:
+        raise DcError(f"{path}: {problem}") from None
+    found = {(state["SWEEP"], state["CODE"]): (float(state["CODE"]), outp, outn)
+             for state, (outp, outn) in zip(steps, readings)}
     result = []
     for sweep in range(sweeps):
-        rows = [last.get((sweep, code)) for code in range(CODES)]
+        rows = [found.get((sweep, code)) for code in range(CODES)]
         if None in rows:
             raise DcError(f"{path}: sweep {sweep} lacks code {rows.index(None)}")
         result.append(rows)
-    return result
+    return result, float(np.max(drifts))
 
 
 def common_mode_error(sweeps):
@@ -83,12 +85,12 @@ def transfer_nonlinearity(rows, span):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: python3 -m dsmeas.dc WRDATA (two staircases, the first with fine and dither low)",
+        print("usage: python3 -m dsmeas.dc WRDATA (the settled staircase of v(stair), v(outp), v(outn))",
               file=sys.stderr)
         return 2
     try:
         span = adc_span(os.environ.get("SIGNOFF_UPPER"))
-        sweeps = read_staircase(arguments[0])
+        sweeps, drift = read_staircase(arguments[0])
         error = common_mode_error(sweeps)
     except DcError as problem:
         print(f"dc: {problem}", file=sys.stderr)
@@ -96,6 +98,7 @@ def main(arguments):
     print(f"cm_error_signed_mv = {error * 1e3:.3f}")
     print(f"cm_error_mv = {abs(error) * 1e3:.3f}")
     print(f"fs_vpp = {full_scale(sweeps[0]):.5f}")
+    print(f"settle_drift_uv = {drift * 1e6:.4f}")
 
     # A transfer that does not rise has no bend. The common mode and full scale above still judge
     # the broken circuit, and signoff reports the missing iv_inl_lsb as not measured.

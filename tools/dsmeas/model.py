@@ -1,5 +1,5 @@
 """Model bench: block simulations, then the controller searching every transition through the
-stimulus model against the ADC model, and the error of the INL estimate.
+stimulus model against the ADC model on both ranges, and the error of the INL estimate.
 
     python3 -m dsmeas.model PROFILE [PROFILE ...]
 
@@ -22,6 +22,9 @@ SOURCES = ["rtl/ds_controller.sv", "model/ds_random_pkg.sv", "model/ds_stimulus_
 CODES = 1024
 FIRST, LAST = 1, CODES - 1
 ENDPOINT_REPEATS = 8
+RANGES = (1, 0)
+RANGE_NAMES = {1: "upper", 0: "lower"}
+DRIFT_BANDS = 6
 
 
 class ModelError(Exception):
@@ -29,12 +32,18 @@ class ModelError(Exception):
 
 
 def measurement_list():
-    """Each mode measures T_1 and T_1023 eight times, alternating so that K changes every time,
-    and every other transition once. Full mode first, then quick."""
+    """Each mode measures every inner transition once, in rising order, and the pair T_1, T_1023
+    eight times: before the first, after the last and at six even intervals between, so that the
+    endpoints see the drift of the whole test. Full mode first, then quick."""
+    inner = list(range(FIRST + 1, LAST))
+    blocks = ENDPOINT_REPEATS - 1
     entries = []
     for quick in (0, 1):
-        entries += [(k, quick) for _ in range(ENDPOINT_REPEATS) for k in (FIRST, LAST)]
-        entries += [(k, quick) for k in range(FIRST + 1, LAST)]
+        for index in range(ENDPOINT_REPEATS):
+            entries += [(FIRST, quick), (LAST, quick)]
+            if index < blocks:
+                chunk = inner[len(inner) * index // blocks:len(inner) * (index + 1) // blocks]
+                entries += [(k, quick) for k in chunk]
     return entries
 
 
@@ -104,32 +113,42 @@ def run(command, folder, what):
     return finished.stdout
 
 
-def compile_model(folder):
-    """tb_model in Verilator, built in the run's own folder on one thread."""
+def compile_model(folder, top="tb_model", sources=SOURCES):
+    """tb_model, or another top over the given sources, in Verilator, built in folder on one thread."""
+    os.makedirs(folder, exist_ok=True)
     build = os.path.join(folder, "verilator")
     run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-         "--top-module", "tb_model", "-Mdir", build, "-o", "tb_model",
+         "--top-module", top, "-Mdir", build, "-o", top,
          "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
-         *[os.path.join(ROOT, source) for source in SOURCES]], folder, "verilator")
-    image = os.path.join(build, "tb_model")
+         *[os.path.join(ROOT, source) for source in sources]], folder, "verilator")
+    image = os.path.join(build, top)
     if not os.path.exists(image):
         raise ModelError(f"{image}: not built")
     return image
 
 
-def run_profile(image, folder, parameters, profile, name, adc_seed, stimulus_seed):
-    measurements = os.path.join(folder, "measurements.txt")
-    if not os.path.exists(measurements):
-        with open(measurements, "w") as handle:
-            handle.write("".join(f"{k} {quick}\n" for k, quick in measurement_list()))
+def run_measurements(command, folder, name, entries, plusargs):
+    """tb_model over a list of (k, quick), with command the image or a list that runs it; returns its
+    sums and clipped count as read_sums does."""
+    measurements = os.path.join(folder, f"measurements_{name}.txt")
+    with open(measurements, "w") as handle:
+        handle.write("".join(f"{k} {quick}\n" for k, quick in entries))
     out = os.path.join(folder, f"sums_{name}.txt")
     if os.path.exists(out):
         os.remove(out)
-    stdout = run([image, f"+stimulus={parameters}", f"+adc_profile={profile}", f"+measurements={measurements}",
-                  f"+out={out}", f"+adc_seed={adc_seed}", f"+stimulus_seed={stimulus_seed}"], folder, f"model_{name}")
-    if f"tb_model: {len(measurement_list())} measurements" not in stdout:
+    command = [command] if isinstance(command, str) else list(command)
+    stdout = run([*command, f"+measurements={measurements}", f"+out={out}", *plusargs], folder, f"model_{name}")
+    if f"tb_model: {len(entries)} measurements" not in stdout:
         raise ModelError(f"model_{name}: the run did not report every measurement")
     return read_sums(out)
+
+
+def run_profile(image, folder, parameters, profile, name, upper, adc_seed, stimulus_seed, plusargs=()):
+    arguments = [f"+stimulus={parameters}", f"+adc_profile={profile}", f"+adc_seed={adc_seed}",
+                 f"+stimulus_seed={stimulus_seed}", *plusargs]
+    if not upper:
+        arguments.append("+lower")
+    return run_measurements(image, folder, f"{name}_{RANGE_NAMES[upper]}", measurement_list(), arguments)
 
 
 def profile_errors(sums, points):
@@ -140,22 +159,70 @@ def profile_errors(sums, points):
     return full, quick
 
 
-def seeds(base, index):
-    """ADC and stimulus noise seeds of one profile, apart for every sample and profile."""
-    return 1000 * base + 2 * index + 1, 1000 * base + 2 * index + 2
+def seeds(base, index, upper):
+    """ADC and stimulus noise seeds of one profile and range, apart for every sample, profile and range."""
+    first = 1000 * base + 4 * index + (1 if upper else 3)
+    return first, first + 1
 
 
-def model_errors(image, folder, parameters, profiles, base):
-    """Worst full and quick errors of each profile, and the clipped searches, for one seed."""
+def model_errors(image, folder, parameters, profiles, base, plusargs=()):
+    """Worst full and quick errors of each profile on each range, as (name, upper, full, quick), and
+    the clipped searches, for one seed."""
     results, clipped = [], 0
     for index, (path, points) in enumerate(profiles):
         name = os.path.splitext(os.path.basename(path))[0]
-        adc_seed, stimulus_seed = seeds(base, index)
-        sums, clips = run_profile(image, folder, parameters, path, name, adc_seed, stimulus_seed)
-        full, quick = profile_errors(sums, points)
-        results.append((name, full, quick))
-        clipped += clips
+        for upper in RANGES:
+            adc_seed, stimulus_seed = seeds(base, index, upper)
+            sums, clips = run_profile(image, folder, parameters, path, name, upper, adc_seed, stimulus_seed, plusargs)
+            full, quick = profile_errors(sums, points)
+            results.append((name, upper, full, quick))
+            clipped += clips
     return results, clipped
+
+
+def worst_of(results, upper=None, quick=False):
+    """The error of largest size, with its sign, over the results of one range or both."""
+    errors = [(quick_result if quick else full)[0]
+              for _, result_upper, full, quick_result in results if upper is None or result_upper == upper]
+    if not errors:
+        raise ModelError("no results to take the worst of")
+    return max(errors, key=abs)
+
+
+def read_noise(parameters):
+    """noise_upper and noise_lower in V rms, and the drift bands of each range as {upper: [(low, high, rms)]},
+    from a parameter file of ds_stimulus_model."""
+    noise, drift = {}, {1: [], 0: []}
+    with open(parameters) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if fields[0] in ("noise_upper", "noise_lower", "drift_upper", "drift_lower"):
+                upper = 1 if fields[0].endswith("upper") else 0
+                try:
+                    values = [float(field) for field in fields[1:]]
+                except ValueError:
+                    raise ModelError(f"{parameters}:{number}: garbled {fields[0]}") from None
+                if fields[0].startswith("noise") and len(values) == 1:
+                    if upper in noise:
+                        raise ModelError(f"{parameters}:{number}: {fields[0]} given twice")
+                    noise[upper] = values[0]
+                elif fields[0].startswith("drift") and len(values) == 3 and 0 < values[0] < values[1]:
+                    drift[upper].append(tuple(values))
+                else:
+                    raise ModelError(f"{parameters}:{number}: garbled {fields[0]}")
+    if set(noise) != {0, 1}:
+        raise ModelError(f"{parameters}: no noise_upper and noise_lower")
+    for upper, bands in drift.items():
+        if len(bands) != DRIFT_BANDS:
+            raise ModelError(f"{parameters}: {len(bands)} drift_{RANGE_NAMES[upper]} bands, not {DRIFT_BANDS}")
+    return noise, drift
+
+
+def drift_rms(bands):
+    """rms of the drift term, the root of the bands' summed power."""
+    return float(np.sqrt(sum(rms ** 2 for _, _, rms in bands)))
 
 
 def evaluate_codes(parameters, codes, folder):
@@ -196,18 +263,30 @@ def bench(arguments):
     image = compile_model(folder)
     compile_cpu = child_cpu() - start
 
+    _, drift = read_noise(parameters)
     start = child_cpu()
     results, clipped = model_errors(image, folder, parameters, profiles, base)
     model_cpu = child_cpu() - start
 
-    for name, (error, k), (quick_error, quick_k) in results:
-        print(f"{name}: worst error {error:+.4f} LSB at k = {k}, quick {quick_error:+.4f} LSB at k = {quick_k}")
-    worst = max((full[0] for _, full, _ in results), key=abs)
+    for name, upper, (error, k), (quick_error, quick_k) in results:
+        print(f"{name} {RANGE_NAMES[upper]}: worst error {error:+.4f} LSB at k = {k}, "
+              f"quick {quick_error:+.4f} LSB at k = {quick_k}")
+    worst = worst_of(results)
     print(f"inl_error_lsb = {abs(worst):.4f}")
     print(f"inl_error_signed_lsb = {worst:+.4f}")
-    print(f"quick_inl_error_lsb = {max(abs(quick[0]) for _, _, quick in results):.4f}")
+    for upper in RANGES:
+        print(f"inl_error_{RANGE_NAMES[upper]}_lsb = {abs(worst_of(results, upper)):.4f}")
+    print(f"quick_inl_error_lsb = {abs(worst_of(results, quick=True)):.4f}")
+    for upper in RANGES:
+        print(f"quick_inl_error_{RANGE_NAMES[upper]}_lsb = {abs(worst_of(results, upper, quick=True)):.4f}")
     print(f"clipped_searches = {clipped}")
-    for name in ("noise_upper_lsb", "noise_lower_lsb", "unit_sigma_pct", "fine_span_pct", "fine_bits_span_pct"):
+    for name in ("noise_upper_lsb", "noise_lower_lsb"):
+        print(f"{name} = {figures[name]:.4f}")
+    for upper in RANGES:
+        rms = drift_rms(drift[upper])
+        print(f"drift_{RANGE_NAMES[upper]}_uv = {rms * 1e6:.2f}")
+        print(f"drift_{RANGE_NAMES[upper]}_lsb = {noise_lsb(rms, upper):.4f}")
+    for name in ("unit_sigma_pct", "fine_span_pct", "fine_bits_span_pct"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"compile_cpu_s = {compile_cpu:.1f}")
@@ -215,47 +294,43 @@ def bench(arguments):
 
 
 def noise_floor(parameters, count, record, command, arguments):
-    """The model over count noise seeds with one parameter file, recorded as a table."""
+    """The model over count noise seeds with one parameter file, on both ranges, recorded as a table."""
     folder = os.path.join(os.path.dirname(os.path.abspath(parameters)), "noise_floor")
     os.makedirs(folder, exist_ok=True)
     profiles = [(os.path.abspath(path), read_inl(path)) for path in arguments]
+    noise, drift = read_noise(parameters)
     image = compile_model(folder)
-    rows = []
+    rows, columns = [], None
     for base in range(1, count + 1):
         results, clipped = model_errors(image, folder, os.path.abspath(parameters), profiles, base)
-        rows.append((base, [full[0] for _, full, _ in results], clipped))
+        columns = [f"{name.replace('model_adc_', '')} {RANGE_NAMES[upper]}" for name, upper, _, _ in results]
+        rows.append((base, [full[0] for _, _, full, _ in results], clipped))
         print(f"seed {base}: " + " ".join(f"{error:+.3f}" for error in rows[-1][1]), flush=True)
-    names = [os.path.splitext(os.path.basename(path))[0].replace("model_adc_", "") for path, _ in profiles]
-    noise = {}
-    with open(parameters) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) == 2 and fields[0] in ("noise_upper", "noise_lower"):
-                noise[fields[0]] = float(fields[1])
-    if len(noise) != 2:
-        raise ModelError(f"{parameters}: no noise_upper and noise_lower")
     with open(record, "w") as handle:
-        handle.write(noise_floor_record(rows, names, noise, command))
+        handle.write(noise_floor_record(rows, columns, noise, drift, command))
 
 
-def noise_floor_record(rows, names, noise, command):
+def noise_floor_record(rows, columns, noise, drift, command):
     worst = [max(errors, key=abs) for _, errors, _ in rows]
-    upper, lower = noise["noise_upper"], noise["noise_lower"]
+    figures = {upper: (noise[upper], drift_rms(drift[upper])) for upper in RANGES}
+    described = [f"{white * 1e6:.1f} uV rms ({noise_lsb(white, upper):.3f} LSB) per sample and {slow * 1e6:.1f} uV rms "
+                 f"({noise_lsb(slow, upper):.3f} LSB) of drift on the {RANGE_NAMES[upper]} range"
+                 for upper, (white, slow) in figures.items()]
     text = [
         "# Model noise floor",
         "",
-        f"The model bench's search was run over {len(rows)} noise seeds with one set of block parameters, those",
-        "of one run at the slow corner without mismatch, with ds_msb_array as extracted and the other blocks",
-        "as schematics. The table therefore shows the estimate's error from ADC noise (0.25 LSB rms), stimulus",
-        "noise and fine quantization, with only the systematic errors of the blocks beside them. The stimulus",
-        f"noise of these parameters, an estimate from .noise, is {upper * 1e3:.3f} mV rms ({noise_lsb(upper, 1):.3f} LSB)",
-        f"on the upper range and {lower * 1e3:.3f} mV rms ({noise_lsb(lower, 0):.3f} LSB) on the lower one. Each",
-        "entry is the largest error of size over the 1023 transitions, with its sign, in LSB.",
+        f"The model bench's search was run over {len(rows)} noise seeds on both ranges with one set of block",
+        "parameters, those of one run at the slow corner without mismatch, with ds_msb_array as extracted and",
+        "the other blocks as schematics. The table therefore shows the estimate's error from ADC noise",
+        "(0.25 LSB rms), stimulus noise, drift and fine quantization, with only the systematic errors of the",
+        "blocks beside them. The stimulus noise of these parameters, an estimate from .noise, is",
+        f"{described[0]}, and {described[1]}.",
+        "Each entry is the largest error of size over the 1023 transitions, with its sign, in LSB.",
         "",
         f"Made by {command}.",
         "",
-        "| seed | " + " | ".join(names) + " | clipped searches |",
-        "|---|" + "---|" * len(names) + "---|",
+        "| seed | " + " | ".join(columns) + " | clipped searches |",
+        "|---|" + "---|" * len(columns) + "---|",
         *[f"| {seed} | " + " | ".join(f"{error:+.3f}" for error in errors) + f" | {clipped} |"
           for seed, errors, clipped in rows],
         "",

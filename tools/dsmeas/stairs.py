@@ -1,19 +1,41 @@
-"""Control sources of the dc, power and unit benches, written as ngspice PWL sources.
+"""Control sources of the dc, power and unit benches, written as ngspice PWL sources, and the
+staircases that a deck advances once each stair has settled.
 
     python3 -m dsmeas.stairs dc|power|unit OUTPUT
 """
 
 import sys
 
+import numpy as np
+
 EDGE = 5e-9
 DRIVER = "2k"
 UNITS = 64
 WIDTH = 100
 
-# dc staircase
+# Settled staircases. The deck reads V_diff one SETTLE_INTERVAL before a stair's scheduled end
+# and at the end, and moves to the next stair once the two readings agree within its bound. For
+# a settling time constant up to the interval (a closed loop down to 80 kHz) the error left in
+# the reading is at most e^-1 / (1 - e^-1), 0.58 times the bound. A stair that has not settled
+# after its longest time is still left, and the measurement fails it.
+SETTLE_INTERVAL = 2e-6
+
+# v(stair) is a PWL source with every stair scheduled a dwell after the last, each edge
+# STAIR_EDGE long, and the loop holds a stair that has not settled by moving the whole
+# schedule one SETTLE_INTERVAL later through the source's delay (td). Every corner is thus
+# known in advance and is a breakpoint. A stair source whose own points were altered in the
+# paused transient, or any fast edge off a breakpoint, stopped the dc deck with 'timestep too
+# small'.
+STAIR_EDGE = 5e-9
+STAIR_FLAT = 0.01
+
+# dc staircase: every MSB code up and down, first read after the start-up and every other code
+# after 8 us at the least. A bound of 1 uV leaves at most 0.6 uV, 0.0024 LSB of the lower
+# range against the 0.04 LSB bend row.
 DC_FIRST = 80e-6
-DC_DWELL = 5e-6
-DC_TURN = 20e-6
+DC_DWELL = 8e-6
+DC_BOUND = 1e-6
+DC_LONGEST = 40e-6
 DC_STEP = "0.2u"
 DC_MAX_STEP = "1u"
 
@@ -89,17 +111,110 @@ def drivers(names):
     return [f"r{name.lower()} {name}_drive {name} {DRIVER}" for name in names]
 
 
+# Settled staircases
+
+class SettleError(ValueError):
+    pass
+
+
+def stair_table(values):
+    """pwl() arguments against v(stair) for one value a stair. Each change ramps exactly while
+    v(stair) moves from the stair before to its own, so that its corners fall on the stair
+    source's breakpoints."""
+    points = [(-1.0, values[0])]
+    for stair in range(1, len(values)):
+        if values[stair] != values[stair - 1]:
+            if points[-1][0] != stair - 1:
+                points.append((float(stair - 1), values[stair - 1]))
+            points.append((float(stair), values[stair]))
+    if points[-1][0] != len(values):
+        points.append((float(len(values)), values[-1]))
+    return [f"{number(where)}, {number(value)}" for where, value in points]
+
+
+def stair_source(name, node, values, logic=True, kind="v", reference="0"):
+    """A behavioural source from node to reference that follows v(stair): a logic level (0 or the
+    supply) or a number, a voltage or a current."""
+    scale = "{vdd} * " if logic else ""
+    words = [f"b{name} {node} {reference} {kind} = {scale}pwl(v(stair),"] + [pair + "," for pair in stair_table(values)]
+    words[-1] = words[-1][:-1] + ")"
+    return wrap(words)
+
+
+# The deck moves on at this share of the bound that settled_readings then judges, because the
+# deck compares two paused readings while the measurement interpolates the saved samples, and a
+# stair that only just passed the first could fail the second.
+DECK_SHARE = 0.8
+
+
+def settle_header(stairs, first, dwell, bound, longest, stop):
+    """The staircase's constants for the deck's control loop, the stair source and the .tran
+    line. Stair k > 0 is scheduled at first + (k - 1) dwell, before the loop delays it. stop
+    only bounds the transient, which the loop ends once the last stair is read."""
+    words = ["vstair stair 0 pwl(0 0"]
+    for stair in range(1, stairs):
+        edge = first + (stair - 1) * dwell
+        words += [number(edge), str(stair - 1), number(edge + STAIR_EDGE), str(stair)]
+    words[-1] += ") td=0"
+    return [
+        f".csparam stairs = {stairs}",
+        f".csparam first = {number(first)}",
+        f".csparam dwell = {number(dwell)}",
+        f".csparam interval = {number(SETTLE_INTERVAL)}",
+        f".csparam bound = {number(bound * DECK_SHARE)}",
+        f".csparam longest = {number(longest)}",
+        f".csparam most = {int(round(stop / SETTLE_INTERVAL))}",
+    ] + wrap(words) + [f".tran {DC_STEP} {number(stop)} 0 {DC_MAX_STEP}"]
+
+
+def longest_run(stairs, first, longest):
+    """The transient's stop time, past the end of a staircase in which no stair settles."""
+    return first + stairs * (longest + 2 * SETTLE_INTERVAL)
+
+
+def settled_readings(data, stairs, bound, signals=("v(outp)", "v(outn)"), interval=SETTLE_INTERVAL):
+    """Each stair's last sample of the signals, from a transient with time and v(stair) columns.
+    The stair is judged on the difference of the first two signals against its value one
+    interval earlier; the worst stair over the bound fails. Returns the readings as a
+    (stairs, signals) array and each stair's drift over the interval in volts."""
+    try:
+        time, stair = np.asarray(data["time"], dtype=float), np.asarray(data["v(stair)"], dtype=float)
+        values = np.array([np.asarray(data[name], dtype=float) for name in signals])
+    except KeyError as missing:
+        raise SettleError(f"transient lacks {missing}") from None
+    if time.size < 2 or values.shape[1] != time.size or stair.size != time.size:
+        raise SettleError("transient columns differ in length or are empty")
+    judged = values[0] - values[1]
+    readings, drifts = np.zeros((stairs, len(signals))), np.zeros(stairs)
+    for index in range(stairs):
+        inside = np.flatnonzero(np.abs(stair - index) < STAIR_FLAT)
+        if inside.size == 0:
+            raise SettleError(f"the transient never reached stair {index}")
+        if np.any(np.diff(inside) != 1):
+            raise SettleError(f"stair {index} is not one run of samples")
+        first, last = inside[0], inside[-1]
+        earlier = time[last] - interval
+        if earlier < time[first]:
+            raise SettleError(f"stair {index} lasted {time[last] - time[first]:.3g} s, less than one interval")
+        readings[index] = values[:, last]
+        drifts[index] = abs(judged[last] - np.interp(earlier, time[first:last + 1], judged[first:last + 1]))
+    worst = int(np.argmax(drifts))
+    if drifts[worst] > bound:
+        raise SettleError(f"stair {worst} has not settled: V_diff moved {drifts[worst] * 1e6:.3g} uV in the last "
+                          f"{interval * 1e6:.3g} us, bound {bound * 1e6:.3g} uV "
+                          f"({np.count_nonzero(drifts > bound)} stairs over it)")
+    return readings, drifts
+
+
 def dc_steps():
     """Up over every MSB code with fine and dither low, then down with both at their top codes.
-    Returns the steps, each (time, state with CODE and SWEEP), and the stop time."""
-    steps, time = [], 0.0
+    Returns the stairs, each a state with CODE and SWEEP."""
+    steps = []
     for code in range(UNITS + 1):
-        steps.append((time, {**thermometer(code), "FINE": 0, "DITHER": 0, "CODE": code, "SWEEP": 0}))
-        time += DC_FIRST if code == 0 else DC_DWELL
+        steps.append({**thermometer(code), "FINE": 0, "DITHER": 0, "CODE": code, "SWEEP": 0})
     for code in range(UNITS, -1, -1):
-        steps.append((time, {**thermometer(code), "FINE": 1, "DITHER": 1, "CODE": code, "SWEEP": 1}))
-        time += DC_TURN if code == UNITS else DC_DWELL
-    return steps, time
+        steps.append({**thermometer(code), "FINE": 1, "DITHER": 1, "CODE": code, "SWEEP": 1})
+    return steps
 
 
 def power_steps():
@@ -122,16 +237,13 @@ def power_steps():
 
 
 def dc_deck():
-    steps, stop = dc_steps()
+    steps = dc_steps()
     controls = [f"T{unit}" for unit in range(UNITS)] + ["FINE", "DITHER"]
-    changes = schedule(steps, controls + ["CODE", "SWEEP"])
-    lines = []
+    lines = settle_header(len(steps), DC_FIRST, DC_DWELL, DC_BOUND, DC_LONGEST,
+                          longest_run(len(steps), DC_FIRST, DC_LONGEST))
     for name in controls:
-        lines += source(f"v{name.lower()}", f"{name}_drive", changes[name])
+        lines += stair_source(name.lower(), f"{name}_drive", [state[name] for state in steps])
     lines += drivers(controls)
-    lines += source("vcode", "CODE", changes["CODE"], logic=False)
-    lines += source("vsweep", "SWEEP", changes["SWEEP"], logic=False)
-    lines.append(f".tran {DC_STEP} {number(stop)} 0 {DC_MAX_STEP}")
     return lines
 
 

@@ -120,23 +120,40 @@ hold it within 5 mV of a unit's source drain voltage. Bit k takes 2^k elements a
 always goes to SUMN. Every element has the same diffusions and the same oxide, so junction
 leakage and gate current divide with the bit weights and leave the carry alone at 125 C.
 
-ds_bias derives VBP and VBPC from a replica of 8 units in a self-biased wide-swing cascode. The
+ds_bias derives VBP and VBPC from a replica of 16 units in a self-biased wide-swing cascode. The
 replica's drain sits at VBP (0.48 to 0.85 V over the corners) rather than at VCM, so there is no
-replica amplifier and no second loop to stabilise.
+replica amplifier and no second loop to stabilise. Every NMOS on its reference line is a 1/32 um
+unit at 125 nA. The reference's relative noise is repeated by every unit, and at the top of the
+ADC span 48 units are out of balance, so the reference is built from long devices at low gm/I
+and the replica carries 4 uA. ds_bias also holds the power-on reset. A 31 nA copy of the
+reference charges 2 pF of MIM, and READY stays low while VDD ramps, while EN is low and for about
+36 us after both, which clears the controller. There are no RC filters on the bias lines, because
+their resistors would carry the thin-oxide gates' leakage, 3.3 nA on VBP at tt, and shift the
+bias by millivolts that move with temperature.
 
 ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier senses a tap at
-0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. ds_ota is a folded
-cascode with a class-A second stage at 30 uA per side (8/2 um driver), Miller compensation with
-a nulling resistor, and common-mode feedback from a 250 kOhm rhigh sense into a differential-pair
-error amplifier. ds_feedback holds 21.875 kOhm of rppd per side and switches a second equal
-resistor in for the lower range through a T-switch at the summing-node end. On the upper range
-the T-switch's middle node is held at VSS, so the gate at the summing node sees fixed voltages
-and its leakage at 125 C does not follow the output.
+0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. Its start-up kick is
+released by a current comparison, only once the core carries about three quarters of its
+current (`doc/failures/vcm-stray-state.md`). ds_ota is a folded cascode with a class-A second
+stage at 12 uA per side (8/2 um driver), Miller compensation with a nulling resistor, and
+common-mode feedback from a 250 kOhm rhigh sense into a degenerated differential-pair error
+amplifier. Its input pair (40/4 um), fold sources and mirrors are long for flicker noise.
+ds_feedback holds 21.875 kOhm of rppd per side and switches a second equal resistor in for the
+lower range through a T-switch at the summing-node end. On the upper range the T-switch's middle
+node is held at VSS, so the gate at the summing node sees fixed voltages and its leakage at 125 C
+does not follow the output.
+
+ds_filter sits between the stage and the pins: 27.4 kOhm of rppd per side and 28 pF of MIM
+across OUTP and OUTN, a corner near 100 kHz. The loop closes at the stage's side, so its margins
+do not see the filter, while the noise of every source in the stage, which reaches the output up
+past 10 MHz above the loop's crossover, ends at the filter's corner. The filter leaves its own
+kT/C, about 12 uV across 29 pF, and its 28 pF takes 18,660 um2 of MIM. With the power-on reset's
+2 pF the stage adds 20,030 um2 of capacitor, under the drawn MSB array's 21,480 um2.
 
 The common mode is sized against mismatch. The bandgap multiplies its amplifier's offset by 5.8
 and its mirrors' by 5 to 7, so its pair is 16/16 um and its mirrors 12/24 um. The CMFB amplifier
 has diode loads and so little gain into the folded branches, so every NMOS on the OTA's VBN line
-is 4 um long, and the CMFB pair is 8/4 um (`doc/failures/common-mode-mismatch.md`).
+is long (8 um now), and the CMFB pair is 8/4 um (`doc/failures/common-mode-mismatch.md`).
 
 ## Drawn array
 

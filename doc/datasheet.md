@@ -44,12 +44,12 @@ and the arrays park at mid-scale, which is a differential output of zero.
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | IREF | in | 1 uA reference current into the pin |
 | CLK | in | search clock, 50 kHz nominal |
-| EN | in | 1 powers the bias and the OTA; 0 powers them down and resets the controller at once |
+| EN | in | 1 powers the bias and the OTA; 0 powers them down and resets the controller at once. EN may be tied to VDD: the power-on reset then clears the controller |
 | RANGE | in | 1 selects the 0.7 V p-p range, 0 the 0.35 V p-p range |
 | QUICK | in | 1 runs configurations 0, 2, 4 and 6 with zero dither, 0 runs all 8 x 8 pairs |
 | K[9:0] | in | preset code k, 1 to 1023 |
 | ADC_CODE[9:0] | in | the ADC's code for the sample taken ADC_LATENCY cycles earlier on the rising edge of CLK |
-| OUTP, OUTN | out | differential stimulus, 0.6 V common mode, for 2 pF per side |
+| OUTP, OUTN | out | differential stimulus, 0.6 V common mode, for 2 pF per side, behind the output filter (27.4 kOhm per side, 28 pF across) |
 | SUM[17:0] | out | sum of the codes d of all pairs, valid while DONE |
 | DONE | out | every pair searched, and K, RANGE and QUICK still equal the values captured at the start |
 | CLIP | out | a search ended at the lowest or highest code of its MSB or fine range, or k = 0 |
@@ -69,9 +69,11 @@ and the arrays park at mid-scale, which is a differential output of zero.
 A step takes 1 + ADC_LATENCY cycles: the trial code is applied on a rising edge of CLK, the ADC
 samples on the next rising edge, and the decision is taken ADC_LATENCY cycles later. The stimulus
 therefore has one clock period to settle, so the period must not be shorter than the settling
-time (6.9 us at the worst corner). After EN rises the controller waits two synchroniser edges and
-IDLE_CYCLES cycles before the first trial, and those (2 + IDLE_CYCLES) periods must cover the
-bias start-up of 50 us at most, so the period must be 8.4 us or more with the default of 4.
+time (14 us at the worst corner, most of it the output filter's). The bias holds a power-on reset,
+READY, which stays low while VDD ramps, while EN is low, and for about 36 us after both are up
+(36 to 40 us over the corners, after the bias has settled). The controller is held in reset while
+EN or READY is low. After the later of the two rises, it waits two synchroniser edges and
+IDLE_CYCLES cycles before the first trial, so a chip whose EN is tied to VDD starts by itself.
 
 K, RANGE and QUICK are captured at the start of a measurement and must be held until DONE. A
 change drops DONE at once, passes two synchroniser flip-flops, and the new measurement's first
@@ -82,8 +84,12 @@ stimulus down and clears the controller at once, with or without a clock.
 
 The full mode is the test mode. We measure T_1 and T_1023 eight times each and take the endpoint
 fit through the means of their sums, S_1 and S_1023, because any error in an endpoint tilts the
-fit line under every transition. Each other transition is measured once. With S_k the sum for
-preset code k, the estimated INL is
+fit line under every transition. The eight pairs are spread through the test: one before the
+first inner transition, one after the last and six at even intervals between, with the inner
+transitions in rising order, about 146 of them from one pair to the next. The stimulus's noise
+below 32.6 Hz is nearly constant during one measurement and wanders over the 32 s of a test, so
+the endpoint means must hold that drift averaged over the whole test, not its value at the start.
+Each other transition is measured once. With S_k the sum for preset code k, the estimated INL is
 
     INL_k = (S_k - S_1 - (k - 1) (S_1023 - S_1) / 1022) / ((S_1023 - S_1) / 1022)    in LSB.
 

@@ -1,6 +1,6 @@
 # Stimulus noise
 
-The project rows stimulus_noise and stimulus_noise_lower hold the model bench's estimate of the stimulus noise to 0.1 LSB rms on each range, at slow over the model bench's samples. The estimate is the .noise output of the stage plus the arrays' current noise through its transimpedance, integrated from 32.6 Hz to 10 MHz (model document, section on noise). Every figure below has ds_msb_array as extracted and the other blocks as schematics, at slow without mismatch unless the run says otherwise. Both rows are still missed. The design kept is the first one, attempt 1; attempt 12 is the best candidate that went through the other benches, and the section at the end says why it was not taken in.
+The project rows stimulus_noise and stimulus_noise_lower hold the stimulus noise to 0.1 LSB rms on each range at every corner. Attempts 1 to 12 below were judged on the first form of the estimate, the .noise output of the stage plus the arrays' current noise through its transimpedance, integrated from 32.6 Hz to 10 MHz. The rows now take the .noise of the whole stimulus from 32.6 Hz to 1 GHz, and the section on revision B at the end gives the attempts judged that way. Every figure below has ds_msb_array as extracted and the other blocks as schematics, at slow without mismatch unless the run says otherwise. Both rows are still missed. The design kept is the first one, attempt 1; attempt 12 is the best candidate that went through the other benches, and the section at the end says why it was not taken in.
 
 | attempt | design | upper range | lower range | run |
 |---|---|---|---|---|
@@ -77,3 +77,27 @@ Attempts 7 to 11 were not kept, because each adds area or changes the bias chain
 ## Decision
 
 The stimulus stays at attempt 1, and both rows stay open with the figures of the design as built: 0.28 LSB (upper) and 0.39 LSB (lower) at slow, 0.32 and 0.54 LSB at fast (agree bench). Attempt 12 halves the noise but still misses both rows by 1.6 to 2.5 times. It costs 68900 um2 of MIM, three times the area of the drawn MSB array and 40% of the kit's recommended MIM area for a whole chip, it doubles the settling time, and the dc bench and the model's transfer staircase would need three times their dwell, which lengthens CI. The binding model row holds without it: the model bench reads 0.12 to 0.31 LSB over its 20 samples at slow with the noise of attempt 1 (model document, results). Reaching 0.1 LSB on the lower range needs a new VBP reference and output stage, and that is left for the rework that the stretch rows need as well.
+
+## Revision B of the stage
+
+From here on every figure is the .noise of V(OUTP, OUTN) of the whole stimulus (ds_bias, ds_vcm, the three arrays at MSB 56, dither 3 and fine 16, ds_ota, ds_feedback, 2 pF per side), integrated from 32.6 Hz to 1 GHz, with ds_msb_array as extracted and the other blocks as schematics, without mismatch. The runs are a scratch deck of that circuit run with ngspice by hand, one thread, at tt unless the row says otherwise. The drift column is the same spectrum from 0.03 to 32.6 Hz (project rows stimulus_drift and stimulus_drift_lower, 0.03 LSB rms).
+
+| attempt | design | lower range | upper range | drift, lower and upper |
+|---|---|---|---|---|
+| 13 | the stimulus as it stood (attempt 1) | 0.685 LSB | not run | 0.129 LSB, not run |
+| 14 | attempt 13 with an RC filter between the stage and the pins: 27.4 kOhm rppd per side and 28 pF of MIM across OUTP and OUTN, about 100 kHz | 0.190 | 0.141 | 0.129, 0.085 |
+| 15 | attempt 14 with the output stage at 12 uA per side, the IOTA mirror family 4 um long, the CMFB mirror 8 um long and the input pair at 20/2 um | 0.156 (fast 0.172) | 0.130 (fast 0.131) | 0.079, 0.068 |
+| 16 | attempt 15 with the replica at 16 units and 4 uA | 0.154 | 0.127 | 0.074, 0.062 |
+| 17 | attempt 15 with every device on ds_bias's NMOS gate line 1/32 um instead of 1/8 um | 0.133 | 0.102 | 0.055, 0.038 |
+| 18 | attempts 16 and 17 together, with the OTA's own NMOS mirror family 8 um long and the input pair at 40/4 um | 0.123 | 0.094 | 0.040, 0.030 |
+| 19 | attempt 18 with the CMFB mirror back at 4 um, and 60 kOhm of degeneration in the CMFB pair | 0.126 (fast 0.152) | 0.095 (fast 0.103) | 0.048, 0.033 (fast 0.054, 0.033) |
+
+Attempt 14 is the largest single step. Above the loop's crossover each driver is a diode through its Miller capacitor, so the noise of every source in the stage reaches the output up to past 10 MHz, and 90% of the lower range's power lay above 100 kHz. The filter ends all of it at its own corner and leaves its own kT/C, 12 uV across 29 pF. The loop closes at the stage's side of the filter, so the loop's margins do not see it. Its corner moves to about 83 kHz at slow, with rppd and MIM high, which makes the 32-unit step settle in 13.7 us (settle bench at slow on attempt 15), inside the 15 us that leaves a quarter of the clock period spare. The 28 pF takes 18,660 um2 of MIM, under the drawn MSB array's 21,480 um2.
+
+After attempt 14 the noise below 100 kHz is flicker noise and the white noise of a few current sources. The largest were the 2/1 um fold sources MF (1 uA, S_I grows as I/L2 at a given current), the CMFB mirror MG, the input pair, and the bias reference in ds_bias, whose relative noise every unit repeats, so that the 48 units out of balance at the top of the span turn it into a differential current. Attempt 15 lengthens the PMOS mirrors, and attempts 17 and 18 the NMOS reference and the OTA's NMOS mirrors. Attempt 16 alone does little, because the replica's noise is then no longer the largest term.
+
+Attempt 18 failed the common-mode loop. With the CMFB mirror 8 um long its gate capacitance put a pole near 300 kHz inside the common-mode loop, and the loop bench read 26 deg at tt (attempt 15, whose mirror was the same). Attempt 19 puts the mirror back at 4 um and degenerates the CMFB pair, so that the common-mode loop crosses lower. The loop bench then read 71 deg of common-mode margin and 80 deg of differential margin at fast.
+
+Two other ideas were tried and dropped. A filter on VBP, or on the replica sink's gate, cannot carry a resistor of several megaohms, because thin-oxide gate current flows through it: the 109 source devices on VBP draw 3.3 nA at tt (operating point of attempt 13), and an NMOS gate at 0.26 V leaks 0.39 nA per 100 um2 at fast (a 10/10 um device in a short deck). A 10 MOhm resistor would shift the bias by tens of millivolts, and the unit current by about 0.9% per millivolt. A fixed fold source of 3 uA, with the CMFB mirror at 1:1 to halve the common-mode loop's gain, brought back the stray state: the fixed fold then exceeds the folded branch's sink, and the operating point at tt came out with both outputs near 0 V and the input pair off.
+
+Attempt 19 is the design taken in. It still misses 0.1 LSB on the lower range and on the upper range at fast, and the drift rows on both ranges. What is left lies about evenly in the filter's own kT/C, the white noise of the sinks, fold sources and input pair up to the filter's corner, and the flicker noise of the replica. The next steps would be a larger filter capacitor (area), sinks and fold sources at lower gm/I (headroom at slow), and a replica built from more units of the array's own cell.
