@@ -276,12 +276,15 @@ for any of them.
        checks the drift's variance and correlation time and its variation with the seed; the
        datasheet's test procedure.
    * - G6
-     - Power was 126 uW against the 90 uW stretch row, 72 uW of it in two class-A output stages of
-       30 uA each.
+     - Power was 126 uW against the 90 uW stretch row, 72 uW of it in two class-A output stages
+       of 30 uA each.
      - Misses the stretch row
-     - The output stages run 12 uA each; the RC filter isolates the ADC load and the 28 pF from
-       them, so the stage drives only Rf.
-     - power row at tt (power_stretch); settle and loop at every corner.
+     - Not fixed. Output stages of 12 and 14 uA read 83 uW but an I-to-V bend of 0.58 to 0.70 LSB
+       at fast, because the weaker driver lets the first stage's output swing until the folded
+       branch's sink leaves saturation; 22 uA still read about 0.035 LSB on a scratch deck. The
+       stages stay at 30 uA, and a class-AB stage is the route (attempts record on stimulus
+       noise).
+     - power row at tt (power_stretch, pending with its figure); iv_nonlinearity at every corner.
    * - G7
      - At slow the stage could rest with both outputs near 0.27 V. The cause was the bandgap: its
        start-up detector read node A, which an NMOS already sees at 0.32 V, so the kick was

@@ -135,7 +135,7 @@ ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier s
 0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. Its start-up kick is
 released by a current comparison, only once the core carries about three quarters of its
 current (`doc/failures/vcm-stray-state.md`). ds_ota is a folded cascode with a class-A second
-stage at 12 uA per side (8/2 um driver), Miller compensation with a nulling resistor, and
+stage at 30 uA per side (8/2 um driver), Miller compensation with a nulling resistor, and
 common-mode feedback from a 250 kOhm rhigh sense into a degenerated differential-pair error
 amplifier. Its input pair (40/4 um), fold sources and mirrors are long for flicker noise.
 ds_feedback holds 21.875 kOhm of rppd per side and switches a second equal resistor in for the

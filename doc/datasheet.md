@@ -103,12 +103,22 @@ with an ADC whose offset exceeds about 50 mV on the upper range (the lowest code
 
 ## Integration
 
-- OUTP and OUTN drive the ADC's input directly. The stage's settling and phase margins were
-  simulated into 2 pF per side, and a larger load needs both run again.
+- OUTP and OUTN drive the ADC's input through the output filter, 27.4 kOhm per side and 28 pF
+  across the pins, whose corner is near 100 kHz. The settling was simulated into 2 pF per side,
+  and a larger load, or a sampler's kickback, needs it run again.
+- The stage adds 20,030 um2 of MIM capacitor over the earlier design: 18,660 um2 in the output
+  filter and 1,370 um2 in the power-on reset. MIM lies above Metal5, so it can be placed over the
+  arrays and the bias.
 - The output common mode is 0.6 V from an internal bandgap. It stays within 25 mV at every
   corner and over 30 mismatch seeds at tt and slow.
 - IREF must flow into the pin. Its accuracy sets the full scale, which the endpoint fit removes.
-- The stimulus adds its own noise to the ADC's. Its estimate is given below on both ranges.
+- The stimulus adds its own noise to the ADC's, and a slower drift below 32.6 Hz. Both are
+  estimates from ngspice's .noise of the whole stimulus at the top of the ADC span, and both are
+  given below on both ranges. The model of the test treats the noise above 32.6 Hz as an
+  independent draw at every code change and the drift as a slow process over the whole test,
+  which is why the endpoints are measured at intervals (Test procedure).
+- EN may be tied to VDD. The power-on reset then holds the controller while the supply ramps and
+  for about 36 us after, and the first trial follows after the idle wait.
 
 ## Results
 
