@@ -281,10 +281,11 @@ for any of them.
      - Misses the stretch row
      - Not fixed. Output stages of 12 and 14 uA read 83 uW but an I-to-V bend of 0.58 to 0.70 LSB
        at fast, because the weaker driver lets the first stage's output swing until the folded
-       branch's sink leaves saturation; 22 uA still read about 0.035 LSB on a scratch deck. The
-       stages stay at 30 uA, and a class-AB stage is the route (attempts record on stimulus
-       noise).
-     - power row at tt (power_stretch, pending with its figure); iv_nonlinearity at every corner.
+       branch's sink leaves saturation. 30 uA lost the top of the span in the function bench at
+       slow. The stages run 22 uA, with a bend of 0.053 LSB at fast (pending), and a class-AB
+       stage is the route (attempts record on stimulus noise).
+     - power row at tt (power_stretch, printed); iv_nonlinearity at every corner (pending at
+       fast); function rows at slow.
    * - G7
      - At slow the stage could rest with both outputs near 0.27 V. The cause was the bandgap: its
        start-up detector read node A, which an NMOS already sees at 0.32 V, so the kick was

@@ -169,12 +169,12 @@ C {lab_pin.sym} 1220 950 0 0 {name=l106 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1180 920 0 0 {name=l107 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 920 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {class-A output stage} 1560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML1 l=4u w=240u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=ML1 l=4u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 30 0 0 {name=l110 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1580 0 0 0 {name=l111 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 1620 0 0 0 {name=l112 sig_type=std_logic lab=VDD}
-T {30 uA: the driver's gm holds X1's swing small, so the folded branch's cascode stays saturated at 125 C and the I-to-V bend low; 12 and 14 uA read 0.7 LSB of bend at fast} 1640 40 0 0 0.2 0.2 {}
+T {22 uA: the driver's gm holds X1's swing small, so the folded branch's sink stays saturated at 125 C; 14 uA read 0.7 LSB of bend at fast, and 30 uA lost the top of the span in the function bench at slow} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MD1 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l113 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1620 230 0 0 {name=l114 sig_type=std_logic lab=VSS}
@@ -189,7 +189,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CC1 model=cap_cmim w=63u l=63u m=1
 C {lab_pin.sym} 1600 570 0 0 {name=l119 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1600 630 0 0 {name=l120 sig_type=std_logic lab=Z1}
 T {Miller, 6 pF} 1620 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=ML2 l=4u w=240u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=ML2 l=4u w=176u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 30 0 0 {name=l122 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1980 0 0 0 {name=l123 sig_type=std_logic lab=IOTA}

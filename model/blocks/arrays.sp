@@ -35,6 +35,9 @@ vselect select 0 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* A point whose gmin and source stepping fail falls back on a transient from zero, which must
+* outlast the bias start-up: ngspice's default left one point in five samples at slow 20% low.
+optran 1 1 1 100n 100u 0
 dc vselect 0 $last 1
 set wr_singlescale
 set wr_vecnames

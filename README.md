@@ -29,86 +29,71 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 ## Results
 
 The figures below come from ngspice, or from the real-number model fed by ngspice at the same
-corner and sample, in the run of `.ci/run` on a clean clone of commit 18402cd. Its
-`signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with 28 of its 31 spec items met and the
-other 3 on the pending list, and the planted faults F1 (output_cm), F2 (model_inl_error) and F4
-(logic_bench) all caught. `signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS: DRC clean,
-LVS matched, and the planted fault F3 caught by LVS. ds_msb_array is simulated as extracted from
-its layout and every other block as its schematic with estimated wire loads (signoff calls both
-"schematic" in a configuration of kind models). The corners are tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with
-samples use the kit's mismatch models with fixed seeds. A figure under both ranges is the worse
-of the two.
+corner and sample. Most come from a run of `.ci/run` on a clean clone of commit fbdd760 with an
+empty HOME ("CI fbdd760"), stopped after 67 minutes once its spec group had shown two faults that
+the commits after it mend: the model's arrays deck, and output stages of 30 uA, with which the
+function bench at slow never reached T_1023. The final stage runs them at 22 uA. The other
+figures come from the runs named in the table, each `signoff sim` of one bench. In every
+transistor figure ds_msb_array is simulated as extracted from its layout and every other block as
+its schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use
+the kit's mismatch models with fixed seeds. A figure under both ranges is the worse of the two.
+No full `.ci/run` of the final commit was made, and no `signoff run` of ds_msb_array either.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| function: searches found (of 12), bow and missing code | at least 12 | 12, 12 | 12, 12 | 12, 12 |
-| function: mid-scale INL estimate error, bow | at most 1.0 LSB | 0.25 | 0.17 | 0.29 |
-| function: mid-scale INL estimate error, missing code 511 | at most 1.0 LSB | 0.15 | 0.13 | 0.17 |
-| function: CPU time of one run, bow and missing code | | 26.6, 23.7 min | 26.1, 23.3 min | 26.3, 22.6 min |
-| dc: upper-range full scale | at least 0.55 V p-p | 0.698 | 0.731 | 0.655 |
-| dc: output common-mode error, both ranges | at most 25 mV | 1.7 | 1.8 | 4.0 |
-| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.020 | 0.008 | 0.021 |
-| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 6.4 | 6.4 | 6.9 |
-| loop: differential phase margin, both ranges | at least 55 deg | 88.5 | 94.1 | 82.9 |
-| loop: common-mode phase margin, both ranges | at least 50 deg | 82.8 | 86.5 | 78.8 |
-| loop: bandgap loop phase margin (project row) | at least 50 deg | 63.8 | 55.5 | 72.0 |
-| startup: bias settled after EN | at most 50 us | 16.4 | 18.3 | 14.1 |
-| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.16 |
-| carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.013 | -0.002 |
-| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 126.2 | | |
-| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.088 | | |
-| carry: fine span, 30 samples (project row) | within 0.27% | -0.47 to +0.25% (pending) | | |
-| unit: unit-current sigma of the extracted array, worst of 10 samples | at most 1% | 0.43 | | |
-| model: INL estimation error, full mode, worst of 1023 transitions and 4 ADC profiles, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.31 | |
-| model: the same in the quick mode, 20 samples (printed) | | | 0.75 | |
-| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0024 | 0.0016 | 0.0010 |
-| agree: fine span, model against transistors (project row) | within 0.05% | -0.004 | -0.002 | -0.012 |
-| agree: major carry step, model against transistors (project row) | within 0.02 fine step | -0.0003 | -0.0009 | -0.0006 |
-| agree: stimulus noise, upper and lower range (project rows, pending) | at most 0.1 LSB rms | 0.29, 0.44 | 0.28, 0.39 | 0.32, 0.54 |
-| logic: failures of the self-checking bench (554397 checks) | 0 | 0 | | |
-| reset: unknown output bits after reset | 0 | 0 | | |
-| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.63 ns, 0.093 ns | | |
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | tt, fast: CI fbdd760 (30 uA output stages); slow: function bench by hand on the final stage |
+| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | as above |
+| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.631 | CI fbdd760 |
+| dc: output common-mode error, both ranges | at most 25 mV | 1.2 | 2.3 | 0.8 | CI fbdd760 |
+| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0008 | 0.0003 | 0.053 (pending) | tt, slow: CI fbdd760; fast: dc bench by hand on the final stage |
+| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI fbdd760 |
+| loop: differential phase margin, both ranges | at least 55 deg | 94.3 | 100.9 | 88.1 | CI fbdd760 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 78.9 | 82.3 | 74.8 | CI fbdd760 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 62.2 | 72.2 | CI fbdd760 |
+| startup: bias settled after EN | at most 50 us | 23.6 | 22.6 | 27.3 | CI fbdd760 (slow: startup bench by hand) |
+| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.7 | 12.9 | 14.6 | CI fbdd760 |
+| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI fbdd760 |
+| carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.015 | -0.003 | CI fbdd760 |
+| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.18 | CI fbdd760 |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | power bench by hand on the final stage |
+| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.073 | | | CI fbdd760 |
+| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.69 to +0.30% | | | CI fbdd760 |
+| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI fbdd760 |
+| model: INL estimation error, full mode, worse range, 20 samples (pending for sample 8) | at most 0.4 LSB (0.25 stretch) | | 0.217 to 0.336 in 19 samples | | model bench by hand after the arrays deck's fix |
+| model: the same, quick mode (printed) | | | 0.60 to 0.89 (2 samples) | | model bench by hand |
+| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0007 | 0.0002 | 0.0023 | CI fbdd760 |
+| agree: fine span, model against transistors (project row) | within 0.05% | -0.0004 | +0.0016 | -0.0052 | CI fbdd760 |
+| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.094 | 0.087 | 0.101 | CI fbdd760 |
+| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI fbdd760 |
+| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI fbdd760 |
+| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI fbdd760 |
+| logic: failures of the self-checking bench | 0 | 0 | | | CI fbdd760 |
+| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI fbdd760 |
+| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.093 ns | | | CI fbdd760 |
 
-The function bench runs the whole stimulus on transistors with the controller in d_cosim
-(Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC with
-a known INL. Its two cases are typed into `tests/cases/`: a bow of 2.0 LSB at mid-scale, and a
-missing code 511 (INL +0.5 LSB below k = 512 and -0.5 LSB from it). Its CPU time is ngspice's own
-analysis time on one thread, with every core of the machine busy. The spec group of the dryspan
-sign-off took 52 minutes of wall time on 8 cores, its three planted faults 13 minutes, and the
-whole `.ci/run`, with the sign-off of ds_msb_array, 72 minutes.
+The function bench runs the whole stimulus on transistors with the controller in d_cosim (Icarus), QUICK = 1, L = 1,
+upper range, and k = 1, 512 and 1023 in turn against a bench ADC with a known INL (a bow of
+2.0 LSB at mid-scale, and a missing code 511, both typed into `tests/cases/`). Its CPU time is
+about 27 minutes a run at slow.
 
-The model bench runs its block simulations at its own corner and sample, then the controller
-through the real-number model against an ADC model with 0.25 LSB rms of noise, over all 1023
-transitions with T_1 and T_1023 measured eight times each, for four ADC profiles. A sample at
-slow took 34 to 50 s of CPU for the block simulations, 21 to 23 s to build the model in Verilator
-and 11 to 13 s for its eight runs of the controller. Two samples each at tt and fast, run by hand,
-read 0.28 and 0.16 LSB at tt and 0.24 and 0.15 LSB at fast (`doc/model.md`). The agree bench
-runs the same block simulations and compares the model with the stimulus on transistors at 16
-codes a range. The flow bench took 8.7 minutes of wall time and 12.4 minutes of CPU for the
-whole flow on two threads (`doc/flow.md`).
+The rows on the pending list are the noise and drift rows on both ranges, the fine span over 30
+samples, the model row's sample 8, and the open items without a colon (the 30-seed common-mode
+record and the dc part of the crossings, not run again on the new stage, and a stray state met
+only when a deck starts at full supply with EN high). The stimulus noise fell from 0.40 and
+0.69 LSB rms at tt (upper and lower range, the same measure on the stage before revision B) to
+0.094 and 0.124, after seven recorded attempts (`doc/attempts/stimulus-noise.md`). The power
+stretch row of 90 uW is missed at 107.5 uW: output stages of 12 and 14 uA read 83 uW but an I-to-V bend of
+0.6 to 0.7 LSB at fast, 30 uA lost the top of the span in the function bench at slow for a reason
+not yet found, and 22 uA, the design taken in, reads 0.053 LSB of bend at fast, so the bend row
+is pending at fast as well.
 
-With the array extracted, the I-to-V bend at tt read 0.020 LSB, where the same bench on the
-schematics had read 0.001 LSB (`doc/failures/iv-bend-hot.md`), and the settling time at slow
-5.6 and 6.4 us on the two ranges, where the schematics had read 1.1 and 4.4 us. Both stay within
-their rows. The unit bench at tt without mismatch showed the extracted units spread by 0.12%
-(0.02% sigma), but the model's DC sweep of the same array reads 0.0001 to 0.0002% sigma at tt,
-slow and fast, and differs from the unit bench's transient by up to 0.05% a unit with mismatch.
-That spread is therefore most likely an error of the unit bench's method and not of the array,
-and what raises the bend on the extracted array is still open.
-
-The fine span over 30 samples stays open after three recorded attempts
-(`doc/attempts/fine-span.md`). The stimulus noise, an estimate from .noise integrated from
-32.6 Hz to a 10 MHz ADC track bandwidth, is three to five times its 0.1 LSB budget on both
-ranges and stays open after twelve recorded attempts (`doc/attempts/stimulus-noise.md`). The
-best of them halved it with 68900 um2 of added MIM and still missed, so it was not taken in.
-The model's estimation error holds its 0.4 LSB row with this noise. The output common mode over 30 mismatch seeds, run by hand with
-`make cm-seeds` on the schematics, reads -10.4 mV at its worst seed against 25 mV, with a sigma
-of 3.2 to 3.7 mV (`doc/common_mode_seeds.md`). The first design had missed it at -27.8 mV, and
-`doc/attempts/common-mode-seeds.md` tells how the mismatch was traced and sized out. The
-crossings of process, supply, temperature and passives, run once with `make crossings` on the
-schematics, gave every figure and met every row (`doc/crossings.md`). The bandgap loop's margin
-is the thinnest there, 55.5 degrees at fs, 1.32 V, -40 C.
+`make crossings` was run again on the new stage for the settle, startup, carry and loop benches
+(`doc/crossings.md`), every figure met its row, and the bandgap loop's margin is again the
+thinnest, 55.8 deg at fs, 1.32 V, -40 C. Those runs had output stages of 12 uA. `make cm-seeds`
+was not run again, because the dc bench now takes about 10 CPU minutes a run (120 runs).
+`make model-noise-floor` was run again (`doc/model_noise_floor.md`): over 20 noise seeds at slow
+without mismatch the model reads at most 0.28 LSB.
 
 ## Design notes
 
@@ -135,7 +120,7 @@ ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier s
 0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. Its start-up kick is
 released by a current comparison, only once the core carries about three quarters of its
 current (`doc/failures/vcm-stray-state.md`). ds_ota is a folded cascode with a class-A second
-stage at 30 uA per side (8/2 um driver), Miller compensation with a nulling resistor, and
+stage at 22 uA per side (8/2 um driver), Miller compensation with a nulling resistor, and
 common-mode feedback from a 250 kOhm rhigh sense into a degenerated differential-pair error
 amplifier. Its input pair (40/4 um), fold sources and mirrors are long for flicker noise.
 ds_feedback holds 21.875 kOhm of rppd per side and switches a second equal resistor in for the

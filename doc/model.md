@@ -98,7 +98,7 @@ Another bench can use the same parts. `dsmeas.blocks.run_blocks(folder)` runs ev
 
 ## Results
 
-Every figure of this document before the generators were repaired was made with a noise that never changed, which the endpoint fit removes, so none of them stands (`doc/failures/model-noise-constant.md`). The same holds for the noise-floor record, `doc/model_noise_floor.md`, which is still to be made again.
+Every figure of this document before the generators were repaired was made with a noise that never changed, which the endpoint fit removes, so none of them stands (`doc/failures/model-noise-constant.md`). The noise-floor record, `doc/model_noise_floor.md`, was made again with the repaired generators on the revised stage: over 20 noise seeds at slow without mismatch, the largest error of any profile and range is 0.28 LSB, and every seed gives different figures.
 
 The figures below come from the model, run by hand at slow on mismatch samples 1 and 2 with one noise seed each (the bench's seeds for SIGNOFF_SEED 1 and 2), and the block parameters of the same samples with ds_msb_array as extracted and the other blocks as schematics. Those block parameters were made by the block simulations as they stood before the noise was taken over the whole stimulus, so their noise is integrated from 32.6 Hz to 10 MHz only (0.28 and 0.39 LSB rms on the upper and lower range) and they hold no drift. The drift lines were therefore taken from `tests/cases/model_drift.txt` (0.08 and 0.12 LSB rms). Each entry is the largest error of size over the 1023 transitions and the four profiles, in LSB, and no search clipped.
 

@@ -100,6 +100,6 @@ Attempt 18 failed the common-mode loop. With the CMFB mirror 8 um long its gate 
 
 Two other ideas were tried and dropped. A filter on VBP, or on the replica sink's gate, cannot carry a resistor of several megaohms, because thin-oxide gate current flows through it: the 109 source devices on VBP draw 3.3 nA at tt (operating point of attempt 13), and an NMOS gate at 0.26 V leaks 0.39 nA per 100 um2 at fast (a 10/10 um device in a short deck). A 10 MOhm resistor would shift the bias by tens of millivolts, and the unit current by about 0.9% per millivolt. A fixed fold source of 3 uA, with the CMFB mirror at 1:1 to halve the common-mode loop's gain, brought back the stray state: the fixed fold then exceeds the folded branch's sink, and the operating point at tt came out with both outputs near 0 V and the input pair off.
 
-Attempt 19 ran its output stages at 12 uA, and at 14 uA once the transfer deck at fast had shown the outputs' common mode off at the widest currents. The dc bench at fast then read an I-to-V bend of 0.58 and 0.70 LSB on the upper and lower range against 0.04 (`signoff sim signoff/dryspan.toml dc --corner fast --samples 0`, schematics): with the weaker driver the first stage's output X1 swung 115 mV over the span, and the folded branch's sink below its cascode left saturation at the low end, as in the failure note on the I-to-V bend at 125 C. Operating points at five codes at fast put the bend at about 0.37 LSB at 14 uA, 0.035 at 22 uA and 0.01 at 30 uA (scratch deck, upper range), so the output stages went back to 30 uA, the value that note had fixed. The noise figures above do not depend on it, because the filter ends the output stage's noise, but the power does: the 90 uW stretch row is missed again.
+Attempt 19 ran its output stages at 12 uA, and at 14 uA once the transfer deck at fast had shown the outputs' common mode off at the widest currents. The dc bench at fast then read an I-to-V bend of 0.58 and 0.70 LSB on the upper and lower range against 0.04 (`signoff sim signoff/dryspan.toml dc --corner fast --samples 0`, schematics): with the weaker driver the first stage's output X1 swung 115 mV over the span, and the folded branch's sink below its cascode left saturation at the low end, as in the failure note on the I-to-V bend at 125 C. Operating points at five codes at fast put the bend at about 0.37 LSB at 14 uA, 0.035 at 22 uA and 0.01 at 30 uA (scratch deck, upper range), so the output stages went to 30 uA, the value that note had fixed, and the dc bench at fast read 0.008 LSB. With 30 uA, though, the function bench at slow (bow case) found only 8 of 12 transitions: every search for k = 1023 ran to the top code, in the clean-clone CI run of fbdd760 and again by hand. With 22 and 14 uA the same bench found all 12, with an error of 0.15 LSB. The cause at 30 uA was not found. The stage is taken in at 22 uA, where the dc bench at fast reads a bend of 0.043 and 0.053 LSB on the upper and lower range, just over the 0.04 row, which stays pending. The noise figures above do not depend on the output current, because the filter ends the output stage's noise, but the power does: the 90 uW stretch row is missed again.
 
-Attempt 19 with the 30 uA output stages is the design taken in. It still misses 0.1 LSB on the lower range and on the upper range at fast, and the drift rows on both ranges. What is left lies about evenly in the filter's own kT/C, the white noise of the sinks, fold sources and input pair up to the filter's corner, and the flicker noise of the replica. The next steps would be a larger filter capacitor (area), sinks and fold sources at lower gm/I (headroom at slow), and a replica built from more units of the array's own cell.
+Attempt 19 with 22 uA output stages is the design taken in. It still misses 0.1 LSB on the lower range and on the upper range at fast, and the drift rows on both ranges. What is left lies about evenly in the filter's own kT/C, the white noise of the sinks, fold sources and input pair up to the filter's corner, and the flicker noise of the replica. The next steps would be a larger filter capacitor (area), sinks and fold sources at lower gm/I (headroom at slow), and a replica built from more units of the array's own cell.
