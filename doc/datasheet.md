@@ -148,7 +148,7 @@ under both ranges is the worse of the two.
 | carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.073 | | | CI fbdd760 |
 | carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.69 to +0.30% | | | CI fbdd760 |
 | unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI fbdd760 |
-| model: INL estimation error, full mode, worse range, 20 samples (pending for sample 8) | at most 0.4 LSB (0.25 stretch) | | 0.217 to 0.336 in 19 samples | | model bench by hand after the arrays deck's fix |
+| model: INL estimation error, full mode, worse range | at most 0.4 LSB (0.25 stretch) | | 0.243 to 0.339 (samples 1 to 8) | | model bench by hand on the final stage |
 | model: the same, quick mode (printed) | | | 0.60 to 0.89 (2 samples) | | model bench by hand |
 | agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0007 | 0.0002 | 0.0023 | CI fbdd760 |
 | agree: fine span, model against transistors (project row) | within 0.05% | -0.0004 | +0.0016 | -0.0052 | CI fbdd760 |
