@@ -31,7 +31,9 @@ icmn 0 sumn pwl(0 0 5u 0 25u $common)
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt at every node, as in the function bench: without it a slow sample stopped with
+* 'timestep too small' in the bandgap's PNP while it started (doc/failures/bench-startup-stall.md)
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(outp) v(outn) v(stair)
