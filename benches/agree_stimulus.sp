@@ -30,52 +30,49 @@ cloadn OUTN 0 2p
 set num_threads=1
 save v(outp) v(outn) v(stair)
 
-* Read V_diff one interval before each scheduled stair edge and again at the edge. A stair whose
-* two readings differ by more than the bound, or whose outputs are off their common mode, is
-* held by moving the rest of the schedule one interval later, and read again at the new edge;
-* one that has lasted its longest is left, and the measurement fails it. At slow the stage can
-* sit in a state with its outputs near 0.4 V through the first 80 us.
+* One stop a check, at the stair's scheduled end. The reading one interval earlier is the last
+* sample at or before that time, taken from the vectors already simulated, so the check costs no
+* second stop. A stair whose two readings differ by more than the bound is held by moving the rest
+* of the schedule one interval later; one that has lasted its longest is left, and the measurement
+* fails it. A stair whose outputs are off their common mode is held too: at slow the stage can sit
+* in a state with its outputs near 0.4 V through the first 80 us. Each stop and each moved
+* schedule restarts the time step, so the dwell is set near the usual settling time and a stair
+* is held as seldom as possible.
 let present = 0
-let begun = first
 let delay = 0
-let earlier = 0
-let early = 1
 let checks = 0
 let edge = first
-let target = first - interval
+let begun = first
+let lead = interval / 20
+let target = edge - lead
 stop when time > $&target
 run
 while present < stairs & checks < most
   let last = length(time) - 1
   let now = time[last]
   let reading = v(outp)[last] - v(outn)[last]
+  let back = last
+  while back > 0 & time[back] > now - interval
+    let back = back - 1
+  end
+  let earlier = v(outp)[back] - v(outn)[back]
   let checks = checks + 1
-  if early
-    let early = 0
-  else
-    let middle = (v(outp)[last] + v(outn)[last]) / 2
-    if abs(reading - earlier) < bound & abs(middle - common) < spread | now - begun > longest
-      let present = present + 1
-      if present = stairs
-        break
-      end
-      let begun = now
-      let edge = now + dwell
-      let early = 1
-    else
-      let delay = delay + interval
-      alter @vstair[td] = $&delay
-      let edge = now + interval
+  let middle = (v(outp)[last] + v(outn)[last]) / 2
+  if abs(reading - earlier) < bound & abs(middle - common) < spread | now - begun > longest
+    let present = present + 1
+    if present = stairs
+      break
     end
-  end
-  let earlier = reading
-  delete all
-  if early
-    let target = edge - interval
-    stop when time > $&target
+    let begun = edge
+    let edge = first + present * dwell + delay
   else
-    stop when time = $&edge
+    let delay = delay + interval
+    alter @vstair[td] = $&delay
+    let edge = edge + interval
   end
+  delete all
+  let target = edge - lead
+  stop when time > $&target
   resume
 end
 

@@ -23,17 +23,19 @@ cen EN 0 1p
 vrange RANGE 0 {vdd}
 vquick QUICK 0 {vdd}
 
-* K: 1 from the start, 512 at 2.3m, 1023 at 4.5m; each change restarts the search
-vk0 K0 0 pwl(0 {1*vdd} 2.3m {1*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk1 K1 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk2 K2 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk3 K3 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk4 K4 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk5 K5 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk6 K6 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk7 K7 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk8 K8 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {0*vdd} 4.5m {0*vdd} 4.500005m {1*vdd})
-vk9 K9 0 pwl(0 {0*vdd} 2.3m {0*vdd} 2.300005m {1*vdd} 4.5m {1*vdd} 4.500005m {1*vdd})
+* K: 1 from the start, 512 at 2.16m, 1023 at 4.18m; each change restarts the search, which takes
+* 98.5 clock periods (1.97 ms), and the first one starts about 0.12 ms after time zero, so each
+* search ends at least 50 us before the next change (function.dat of the clean-clone run of fbdd760)
+vk0 K0 0 pwl(0 {1*vdd} 2.16m {1*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk1 K1 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk2 K2 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk3 K3 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk4 K4 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk5 K5 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk6 K6 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk7 K7 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk8 K8 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {0*vdd} 4.18m {0*vdd} 4.180005m {1*vdd})
+vk9 K9 0 pwl(0 {0*vdd} 2.16m {0*vdd} 2.160005m {1*vdd} 4.18m {1*vdd} 4.180005m {1*vdd})
 
 * ADC input load
 cloadp OUTP 0 2p
@@ -100,7 +102,7 @@ aadc [ adc0_d adc1_d adc2_d adc3_d adc4_d adc5_d adc6_d adc7_d adc8_d adc9_d ]
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(adc_case) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
-tran 1u 6.6m
+tran 1u 6.2m
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(adc_case) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)

@@ -126,8 +126,10 @@ iinj 0 xvcmopen.vgx dc 0 ac 0
 * unless the two agree, the outputs sit together at VCM and the summing nodes together near
 * it, as they must at mid-scale.
 * At slow, gmin and source stepping fail, and ngspice's fallback transient of 10 us stopped
-* with VCM still 2.6 mV high, so the fallback runs for 300 us, well past the start-up.
-optran 1 1 1 100n 300u 0
+* with VCM still 2.6 mV high, so the fallback runs for 100 us, four times the start-up at slow.
+* Each ac runs it again. At slow on the upper range 300 us gave the same three margins to the
+* hundredth of a degree, in about twice the time (doc/failures/bench-run-time.md).
+optran 1 1 1 100n 100u 0
 op
 print v(outp) v(outn) v(sump) v(sumn) v(vcm)
 set wr_vecnames

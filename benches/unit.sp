@@ -24,7 +24,9 @@ xmsb vdd 0 vbp vbpc t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t1
 
 .options method=gear reltol=1e-4
 .control
-tran 10n 65u
+* largest step 50 ns, 20 points a slot: tt sample 1 read a sigma of 0.42628% against 0.42625%
+* with the default 10 ns step, in 83 s of analysis against 127 s (doc/failures/bench-run-time.md)
+tran 10n 65u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata unit.dat i(vsump) i(vsumn)

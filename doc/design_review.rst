@@ -154,7 +154,8 @@ for any of them.
      - Weakens a test
      - The loop bench prints OUTP, OUTN, SUMP, SUMN and VCM, and its measurement gives no margin
        unless the point agrees with the end of a transient within 2 mV and sits at mid-scale.
-       At slow the fallback transient had not settled the bandgap; it now runs 300 us.
+       At slow the fallback transient had not settled the bandgap; it now runs 100 us (300 us gave the
+       same margins at slow, doc/failures/bench-run-time.md).
      - loop bench at every corner; ``tests/test_loop.py`` moves each node by 50 mV and must fail.
    * - D4
      - benches/dc.sp and benches/power.sp held about 600 lines of generated PWL sources with no

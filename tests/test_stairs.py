@@ -117,15 +117,15 @@ class DcStaircaseTest(unittest.TestCase):
         self.assertGreater(stop, 80e-6 + 130 * float(constants["longest"]))
 
     def test_stair_schedule(self):
-        # stair k > 0 is scheduled 8 us after the last, from 80 us, with a 5 ns edge and a delay
+        # stair k > 0 is scheduled 12 us after the last, from 80 us, with a 5 ns edge and a delay
         text = " ".join(line[2:] if line.startswith("+ ") else "\n" + line for line in self.lines)
         source = next(line.strip() for line in text.splitlines() if line.startswith("vstair stair 0 pwl("))
         self.assertTrue(source.endswith(") td=0"))
         words = [float(word) for word in source[len("vstair stair 0 pwl("):-len(") td=0")].split()]
         points = list(zip(words[0::2], words[1::2]))
-        self.assertEqual(points[:5], [(0.0, 0.0), (80e-6, 0.0), (80.005e-6, 1.0), (88e-6, 1.0), (88.005e-6, 2.0)])
+        self.assertEqual(points[:5], [(0.0, 0.0), (80e-6, 0.0), (80.005e-6, 1.0), (92e-6, 1.0), (92.005e-6, 2.0)])
         self.assertEqual(len(points), 1 + 2 * 129)
-        self.assertAlmostEqual(points[-1][0], 80e-6 + 128 * 8e-6 + 5e-9, delta=1e-15)
+        self.assertAlmostEqual(points[-1][0], 80e-6 + 128 * 12e-6 + 5e-9, delta=1e-15)
         self.assertEqual(points[-1][1], 129.0)
 
 

@@ -36,7 +36,7 @@ UNIT_CURRENT = 250e-9
 # and more, first read after the start-up. A bound of 1 uV leaves at most 0.6 uV a point.
 STAIR_CURRENTS = np.linspace(-20e-6, 20e-6, 33)
 STAIR_FIRST = 80e-6
-STAIR_DWELL = 8e-6
+STAIR_DWELL = 12e-6
 STAIR_BOUND = 1e-6
 STAIR_LONGEST = 40e-6
 COMMON_MODE = 0.6

@@ -30,10 +30,13 @@ STAIR_EDGE = 5e-9
 STAIR_FLAT = 0.01
 
 # dc staircase: every MSB code up and down, first read after the start-up and every other code
-# after 8 us at the least. A bound of 1 uV leaves at most 0.6 uV, 0.0024 LSB of the lower
-# range against the 0.04 LSB bend row.
+# after 12 us at the least. A bound of 1 uV leaves at most 0.6 uV, 0.0024 LSB of the lower
+# range against the 0.04 LSB bend row. At tt a stair settles in 10 to 16 us; each stair held
+# one more interval costs a restart of the time step, so a 12 us dwell ran the dc deck in 7183
+# time points against 15090 with an 8 us dwell and a second stop a check (doc/failures/
+# bench-run-time.md).
 DC_FIRST = 80e-6
-DC_DWELL = 8e-6
+DC_DWELL = 12e-6
 DC_BOUND = 1e-6
 DC_LONGEST = 40e-6
 DC_STEP = "0.2u"

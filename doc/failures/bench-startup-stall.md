@@ -5,3 +5,7 @@ After the bandgap and the OTA's common-mode path were resized for mismatch (comm
 The stop did not move with the largest step. On a copy of the power deck it came at the same 10.8486 us with a largest step of 2 us and of 0.5 us, and on a copy of the function deck at 21.47 us with 1 us and 0.5 us. Raising the Newton iteration limit (itl4 = 100) or setting gmin to 1e-13 did not help either. With a 1 TOhm shunt from every node to ground (rshunt), the same copies ran through the start-up, and so did the trapezoidal method and the default reltol. We chose the shunt because it keeps the benches' integration method and tolerance, and it adds about 1 pA a node, far below the currents that either bench measures.
 
 The function deck now sets rshunt = 1e12 with a comment. On the power deck the shunt was not enough: the whole run at tt with it stopped at 3.5 us, with EN still low and every block powered down, the same kind of stall as the dc bench's with EN low (dc-bench-enable-low.md). The power bench measures from 60 us on and has no need of the power-down, so its EN is now high from the start, as the dc bench's is, and it runs without the shunt. The other benches ran through and were left as they were.
+
+## The model's transfer deck
+
+In the planted-fault run of F2 in the CI run of 4901c8f, slow sample 20's transfer deck on the lower range stopped with 'timestep too small' at 16.3 us, 11 us after EN rose, on the bandgap's diode QA, the same start-up stall. Run again by hand on that sample's header and the patched cells (`python3` over `dsmeas.blocks.run_blocks`), it stopped the same way; with rshunt = 1e12 added to the deck, the same sample ran through all its block decks. The transfer deck now sets the shunt with a comment, as the function deck does.
