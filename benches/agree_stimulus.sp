@@ -30,22 +30,22 @@ cloadn OUTN 0 2p
 set num_threads=1
 save v(outp) v(outn) v(stair)
 
-* One stop a check, at the stair's scheduled end. The reading one interval earlier is the last
-* sample at or before that time, taken from the vectors already simulated, so the check costs no
-* second stop. A stair whose two readings differ by more than the bound is held by moving the rest
-* of the schedule one interval later; one that has lasted its longest is left, and the measurement
-* fails it. A stair whose outputs are off their common mode is held too: at slow the stage can sit
-* in a state with its outputs near 0.4 V through the first 80 us. Each stop and each moved
-* schedule restarts the time step, so the dwell is set near the usual settling time and a stair
-* is held as seldom as possible.
+* One stop a check, exactly at the stair's scheduled end, which is a breakpoint of the stair
+* source anyway, so the stop lands on the stair's last sample, the one that the measurement reads
+* (a stop a nanosecond before it fired on the first sample of the next edge). The reading one
+* interval earlier is interpolated from the vectors already simulated, as the measurement does,
+* so the check costs no second stop. A stair whose two readings differ by more than the bound is
+* held by moving the rest of the schedule one interval later; one that has lasted its longest is
+* left, and the measurement fails it. A stair whose outputs are off their common mode is held
+* too: at slow the stage can sit in a state with its outputs near 0.4 V through the first 80 us.
+* Each stop and each moved schedule restarts the time step, so the dwell is set near the usual
+* settling time and a stair is held as seldom as possible.
 let present = 0
 let delay = 0
 let checks = 0
 let edge = first
 let begun = first
-let lead = interval / 20
-let target = edge - lead
-stop when time > $&target
+stop when time = $&edge
 run
 while present < stairs & checks < most
   let last = length(time) - 1
@@ -55,7 +55,10 @@ while present < stairs & checks < most
   while back > 0 & time[back] > now - interval
     let back = back - 1
   end
-  let earlier = v(outp)[back] - v(outn)[back]
+  let after = back + 1
+  let share = (now - interval - time[back]) / (time[after] - time[back])
+  let before = v(outp)[back] - v(outn)[back]
+  let earlier = before + share * (v(outp)[after] - v(outn)[after] - before)
   let checks = checks + 1
   let middle = (v(outp)[last] + v(outn)[last]) / 2
   if abs(reading - earlier) < bound & abs(middle - common) < spread | now - begun > longest
@@ -71,8 +74,7 @@ while present < stairs & checks < most
     let edge = edge + interval
   end
   delete all
-  let target = edge - lead
-  stop when time > $&target
+  stop when time = $&edge
   resume
 end
 

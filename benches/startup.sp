@@ -14,8 +14,11 @@ vdd VDD 0 {vdd}
 iref 0 IREF 1u
 riref IREF 0 1g
 
-* enable: 5 ns edge at 5 us through 1 kOhm
-ven en_source 0 pwl(0 0 5u 0 5.005u {vdd})
+* enable: 5 ns edge at 5 us through 1 kOhm; with full_start = 1, EN is high from time zero at
+* full supply, so the run starts from the operating point with everything enabled, where the
+* bandgap's start-up once held VCM at 0.27 V at slow (doc/failures/vcm-stray-state.md)
+.param full_start = 0
+ven en_source 0 pwl(0 {full_start*vdd} 5u {full_start*vdd} 5.005u {vdd})
 ren en_source EN 1k
 vrange RANGE 0 {vdd}
 

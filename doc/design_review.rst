@@ -293,10 +293,14 @@ for any of them.
        released before the diodes conducted and VCM sat at 0.16 V.
      - May not start
      - The start-up detector compares a copy of the core current against a reference from the IVCM
-       line, so the kick ends only once the core runs (failure note vcm-stray-state).
+       line, so the kick ends only once the core runs. A second state, met when a run starts at
+       full supply with EN high, was held by the kick itself: it joined VG to A, where the core
+       balanced at 0.54 V below the diodes with the amplifier's inputs equal. The kick now joins VG
+       to the tap SA, below A, and is reverse-biased once started (failure note vcm-stray-state).
      - the supply-ramp bench at tt, slow and fast (rows ramp_startup and ramp_early_trials), which
-       fails a run whose VCM or output common mode ends more than 25 mV from 0.6 V; startup and
-       loop at every corner.
+       fails a run whose VCM or output common mode ends more than 25 mV from 0.6 V; the startup
+       bench started at full supply with EN high at every corner (rows startup_full_supply and
+       startup_full_supply_cm); startup and loop at every corner.
    * - H1
      - The 0.1 LSB row on the lower range lies below the floor that 2 pF per side sets, because
        above the loop's crossover each driver is a diode through its Miller capacitor and its noise

@@ -125,6 +125,40 @@ class StartupTest(unittest.TestCase):
         with self.assertRaises(startup.MeasurementError):
             startup.measure(self.path)
 
+    def test_enable_high_from_start_counts_from_zero(self):
+        self.start = 0.0
+        columns = self.stimulus()
+        columns[1] = np.full_like(self.time, 1.2)
+        self.write(columns)
+        figures = startup.measure(self.path)
+        self.assertAlmostEqual(figures["t_vbp_us"], band_time(0.0, 4e-6, 1.2, 0.75) * 1e6, delta=0.02)
+
+    def test_enable_high_then_low_fails(self):
+        columns = self.stimulus()
+        columns[1] = np.where(self.time < 50e-6, 1.2, 0.0)
+        columns[1][-1] = 1.2
+        self.write(columns)
+        with self.assertRaises(startup.MeasurementError):
+            startup.measure(self.path)
+
+    def test_common_mode_errors_known(self):
+        # a stage settled at the wrong point: VCM at 0.27 V and the outputs at 0.37 and 0.41 V
+        columns = self.stimulus()
+        columns[4] = first_order(self.time, self.start, 0.0, 1e-6, 0.0, 0.27)
+        columns[5] = first_order(self.time, self.start, 0.0, 2e-6, 0.0, 0.37)
+        columns[6] = first_order(self.time, self.start, 0.0, 2e-6, 0.0, 0.41)
+        self.write(columns)
+        figures = startup.measure(self.path)
+        self.assertAlmostEqual(figures["vcm_error_mv"], 330.0, delta=0.01)
+        self.assertAlmostEqual(figures["outcm_error_mv"], 210.0, delta=0.01)
+
+    def test_common_mode_error_above_and_below(self):
+        for vcm, error in ((0.61, 10.0), (0.58, 20.0)):
+            columns = self.stimulus()
+            columns[4] = first_order(self.time, self.start, 0.0, 1e-6, 0.0, vcm)
+            self.write(columns)
+            self.assertAlmostEqual(startup.measure(self.path)["vcm_error_mv"], error, delta=0.01)
+
     def test_enable_never_rises(self):
         columns = self.stimulus()
         columns[1] = np.zeros_like(self.time)

@@ -163,10 +163,10 @@ C {lab_pin.sym} 80 950 0 0 {name=l97 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 120 950 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 950 0 0 {name=MSKK l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 920 0 0 {name=l99 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 420 980 0 0 {name=l100 sig_type=std_logic lab=A}
+C {lab_pin.sym} 420 980 0 0 {name=l100 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 380 950 0 0 {name=l101 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 420 950 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {source on A: reverse VGS once started, so no leakage into VG} 460 940 0 0 0.15 0.15 {}
+T {source on the tap SA: pulls VG below A until the diodes conduct, reverse VGS once started; on A it held VG = A at 0.54 V (slow), a stray state; on VSS it leaked 14 mV of VCM at fast} 460 940 0 0 0.15 0.15 {}
 T {start-up release by current: A conducts from 0.32 V, before the diodes do at -40 C, so it cannot tell a stray state} -200 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 1200 0 0 {name=MSCP l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 1170 0 0 {name=l301 sig_type=std_logic lab=VDD}

@@ -3,7 +3,10 @@
 Each watched signal must enter a band of 1% of its final value or 2 mV, whichever is larger,
 and stay inside it to the end of the run. The final value is the last sample, so a signal
 that is still inside its band for less than the last quarter of the run counts as unsettled. The figure is
-the latest of the watched signals, counted from EN crossing half of its final level.
+the latest of the watched signals, counted from EN crossing half of its final level, or from
+time zero when EN is high from the start (the bench started at full supply with EN high). A
+signal that settles somewhere else is still settled, so the final VCM and output common mode
+are also given as their distance from 0.6 V.
 """
 
 import os
@@ -27,6 +30,8 @@ SIGNALS = [
     ("t_outcm_us", ["v(outp)", "v(outn)"]),
 ]
 ENABLE = "v(en)"
+# the common mode that VCM and the outputs must reach (the output common-mode row's centre)
+COMMON_MODE_V = 0.6
 
 
 class MeasurementError(Exception):
@@ -44,10 +49,15 @@ def read_wrdata(path):
 
 
 def enable_time(time, enable):
-    """First rising crossing of half the final enable level."""
+    """First rising crossing of half the final enable level, or the first sample when enable
+    is already above it there and stays above it."""
     level = 0.5 * enable[-1]
-    if enable[0] >= level or enable[-1] <= 0:
+    if enable[-1] <= 0:
         raise MeasurementError("enable does not rise")
+    if enable[0] >= level:
+        if np.any(enable < level):
+            raise MeasurementError("enable starts high and falls")
+        return time[0]
     above = np.nonzero(enable >= level)[0]
     index = above[0]
     fraction = (level - enable[index - 1]) / (enable[index] - enable[index - 1])
@@ -88,6 +98,8 @@ def measure(path):
         figures[figure] = settle_time(time, signal, start) * 1e6
     figures["t_bias_us"] = max(figures[figure] for figure, _ in SIGNALS)
     figures["vcm_final_v"] = columns["v(xdut.vcm)"][-1]
+    figures["vcm_error_mv"] = abs(columns["v(xdut.vcm)"][-1] - COMMON_MODE_V) * 1e3
+    figures["outcm_error_mv"] = abs(0.5 * (columns["v(outp)"][-1] + columns["v(outn)"][-1]) - COMMON_MODE_V) * 1e3
     return figures
 
 

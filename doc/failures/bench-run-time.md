@@ -10,7 +10,9 @@ Three variants of the dc deck were run on that run's deck and cells, at tt on th
 
 ## Fix
 
-The dc bench, the model's transfer deck and the agree bench's transistor deck stop once a check, at the stair's scheduled end, and take the earlier reading from the saved vectors. Their dwells are 12 us. The judged bound is unchanged: `tools/dsmeas/stairs.py` still measures every stair's drift over its last 2 us from the saved waveform. On the variant above the measurement read the same full scale (0.34802 V) and common-mode error (1.225 mV) as the run of fbdd760, and an I-to-V bend of 0.0037 against 0.0008 LSB, both far under the 0.04 LSB row; each stair is read within the same 1 uV bound, at a different point of its settling.
+The dc bench, the model's transfer deck and the agree bench's transistor deck stop once a check, exactly at the stair's scheduled end, and interpolate the reading one interval earlier from the saved vectors. Their dwells are 12 us.
+
+The first form of this, in the clean-clone run of 0c1db54, stopped at a twentieth of an interval before the end and took the earlier reading as the last sample at or before one interval back, up to a whole time step earlier than the measurement's. Where V_diff rings by a few uV as it settles, the two disagreed: the dc bench at tt on the upper range let 19 stairs go that the measurement then failed (stair 14 moved 1.69 uV in its last 2 us against the 1 uV bound; the deck had compared samples 3 us apart, 0.16 uV), and the agree bench's transfer deck at tt failed the same way. A stop a nanosecond before the end was tried next and fired on the first sample of the next edge, so a held stair came back as two runs of samples. The exact stop lands on the corner, which is a breakpoint of the stair source in any case, so it costs nothing more, and the deck now judges the same two readings as the measurement. The judged bound is unchanged: `tools/dsmeas/stairs.py` still measures every stair's drift over its last 2 us from the saved waveform. On the variant above the measurement read the same full scale (0.34802 V) and common-mode error (1.225 mV) as the run of fbdd760, and an I-to-V bend of 0.0037 against 0.0008 LSB, both far under the 0.04 LSB row; each stair is read within the same 1 uV bound, at a different point of its settling.
 
 ## The unit benches
 

@@ -9,3 +9,5 @@ The function deck now sets rshunt = 1e12 with a comment. On the power deck the s
 ## The model's transfer deck
 
 In the planted-fault run of F2 in the CI run of 4901c8f, slow sample 20's transfer deck on the lower range stopped with 'timestep too small' at 16.3 us, 11 us after EN rose, on the bandgap's diode QA, the same start-up stall. Run again by hand on that sample's header and the patched cells (`python3` over `dsmeas.blocks.run_blocks`), it stopped the same way; with rshunt = 1e12 added to the deck, the same sample ran through all its block decks. The transfer deck now sets the shunt with a comment, as the function deck does.
+
+The shunt was not enough. In the clean-clone run of 0c1db54 the model's transfer deck stopped the same way at slow in sample 8 (upper range, 38.7 us) and sample 20 (lower range, 41.4 us), again on QA, and by hand both did so again, sample 20 at the same time to the nanosecond. Both fell in the bandgap's start-up, where the kick device MSKK, whose source was then node A, the emitter of QA, turns off. With MSKK's source on the tap SA (the fix of vcm-stray-state) both samples ran through all their block decks by hand.
