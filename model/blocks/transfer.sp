@@ -3,11 +3,14 @@ Dryspan model blocks: transimpedance stage, V_diff against a staircase of I_diff
 .include $netlist
 
 * supply and reference, IREF with a finite source resistance
-* EN rises at 5 us as in the startup bench. Started with EN high, the operating point at slow
-* lands in a state with the common mode near 0.27 V that the stage leaves only after 50 to
-* 200 us, so some samples' curves were read there.
+* EN is high from time zero, so the run starts from the operating point with everything enabled
+* and the power-on reset already released. With EN rising at 5 us, some slow samples stopped
+* with 'timestep too small' 34 to 37 us later, as the power-on reset released READY
+* (doc/failures/bench-startup-stall.md). The state with the common mode near 0.27 V that this
+* start once met at slow is gone since the bandgap's kick moved to the tap SA
+* (doc/failures/vcm-stray-state.md), and the first stair is read at 80 us in any case.
 vdd vdd 0 {vdd}
-ven en_source 0 pwl(0 0 5u 0 5.005u {vdd})
+ven en_source 0 {vdd}
 ren en_source en 1k
 iref 0 iref 1u
 riref iref 0 1g
@@ -21,10 +24,9 @@ xfilter 0 drvp drvn outp outn ds_filter
 
 * The arrays' measured total current, half into each summing node, and the differential
 * staircase, which follows v(stair). The arrays are high-impedance sources, so bench current
-* sources feed them. The common-mode feed ramps in after EN, as the arrays' own current
-* follows VBP.
-icmp 0 sump pwl(0 0 5u 0 25u $common)
-icmn 0 sumn pwl(0 0 5u 0 25u $common)
+* sources feed them, the common-mode feed from time zero as the bias is.
+icmp 0 sump $common
+icmn 0 sumn $common
 .include staircase.spice
 
 * ADC input load

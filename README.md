@@ -117,9 +117,11 @@ their resistors would carry the thin-oxide gates' leakage, 3.3 nA on VBP at tt, 
 bias by millivolts that move with temperature.
 
 ds_vcm is a current-mode bandgap with 24:1 pnpMPA diodes whose error amplifier senses a tap at
-0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. Its start-up kick is
-released by a current comparison, only once the core carries about three quarters of its
-current (`doc/failures/vcm-stray-state.md`). ds_ota is a folded cascode with a class-A second
+0.7 V_BE, which keeps its 16/16 um input pair saturated at 1.08 V and -40 C. Its start-up kick pulls the
+core's gate line VG towards the tap at 0.7 V_BE and is released by a current comparison, only
+once the core carries about three quarters of its current. Joined to the diode's node instead,
+the kick held the core as a diode-connected mirror below the diodes' turn-on when a run started
+at full supply with EN high (`doc/failures/vcm-stray-state.md`). ds_ota is a folded cascode with a class-A second
 stage at 22 uA per side (8/2 um driver), Miller compensation with a nulling resistor, and
 common-mode feedback from a 250 kOhm rhigh sense into a degenerated differential-pair error
 amplifier. Its input pair (40/4 um), fold sources and mirrors are long for flicker noise.

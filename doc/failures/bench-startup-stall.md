@@ -10,4 +10,4 @@ The function deck now sets rshunt = 1e12 with a comment. On the power deck the s
 
 In the planted-fault run of F2 in the CI run of 4901c8f, slow sample 20's transfer deck on the lower range stopped with 'timestep too small' at 16.3 us, 11 us after EN rose, on the bandgap's diode QA, the same start-up stall. Run again by hand on that sample's header and the patched cells (`python3` over `dsmeas.blocks.run_blocks`), it stopped the same way; with rshunt = 1e12 added to the deck, the same sample ran through all its block decks. The transfer deck now sets the shunt with a comment, as the function deck does.
 
-The shunt was not enough. In the clean-clone run of 0c1db54 the model's transfer deck stopped the same way at slow in sample 8 (upper range, 38.7 us) and sample 20 (lower range, 41.4 us), again on QA, and by hand both did so again, sample 20 at the same time to the nanosecond. Both fell in the bandgap's start-up, where the kick device MSKK, whose source was then node A, the emitter of QA, turns off. With MSKK's source on the tap SA (the fix of vcm-stray-state) both samples ran through all their block decks by hand.
+The shunt was not enough. In the clean-clone run of 0c1db54 the model's transfer deck stopped the same way at slow in sample 8 (upper range, 38.7 us) and sample 20 (lower range, 41.4 us), again on QA, and by hand both did so again, sample 20 at the same time to the nanosecond. With MSKK's source on the tap SA (the fix of vcm-stray-state) both samples ran through all their block decks by hand, but in the clean-clone run of 082cbbe, which has that fix, slow sample 5 stopped the same way at 41.8 us on node en. The three stops came 34 to 37 us after EN rose, about when the power-on reset releases READY (36 us after EN); what in that release stalls the solver was not found. The transfer deck needs no start-up, since it reads its first stair at 80 us, so EN is now high from time zero and the common-mode feed is on from time zero too: the run starts from the operating point with the bias enabled and READY already released. Samples 5, 8 and 20 then ran through all their block decks by hand (header and cells of the run of 082cbbe), and the model's transfer deck no longer meets the power-on reset's release at all.
