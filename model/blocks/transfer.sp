@@ -12,6 +12,9 @@ Dryspan model blocks: transimpedance stage, V_diff against a staircase of I_diff
 vdd vdd 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source en 1k
+* the pad's capacitance, as in the function bench: with only gate capacitance on EN, its 1 kOhm
+* made a pole near a femtosecond, and slow samples stopped with 'timestep too small' on node en
+cen en 0 1p
 iref 0 iref 1u
 riref iref 0 1g
 vrange range 0 {$upper*vdd}

@@ -118,7 +118,12 @@ with an ADC whose offset exceeds about 50 mV on the upper range (the lowest code
   independent draw at every code change and the drift as a slow process over the whole test,
   which is why the endpoints are measured at intervals (Test procedure).
 - EN may be tied to VDD. The power-on reset then holds the controller while the supply ramps and
-  for about 36 us after, and the first trial follows after the idle wait.
+  for about 36 us after, and the first trial follows after the idle wait. The bias also starts
+  when the supply is already up with EN high, as after a brown-out that left the supply above the
+  reset's threshold: the startup bench started that way settles within 50 us at every corner with
+  the outputs' common mode within 25 mV of 0.6 V (rows startup_full_supply and
+  startup_full_supply_cm). The controller is cleared by a supply ramp, through the power-on
+  reset, or by EN low, so after a start that was neither, EN low once clears it.
 
 ## Results
 

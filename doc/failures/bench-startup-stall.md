@@ -11,3 +11,5 @@ The function deck now sets rshunt = 1e12 with a comment. On the power deck the s
 In the planted-fault run of F2 in the CI run of 4901c8f, slow sample 20's transfer deck on the lower range stopped with 'timestep too small' at 16.3 us, 11 us after EN rose, on the bandgap's diode QA, the same start-up stall. Run again by hand on that sample's header and the patched cells (`python3` over `dsmeas.blocks.run_blocks`), it stopped the same way; with rshunt = 1e12 added to the deck, the same sample ran through all its block decks. The transfer deck now sets the shunt with a comment, as the function deck does.
 
 The shunt was not enough. In the clean-clone run of 0c1db54 the model's transfer deck stopped the same way at slow in sample 8 (upper range, 38.7 us) and sample 20 (lower range, 41.4 us), again on QA, and by hand both did so again, sample 20 at the same time to the nanosecond. With MSKK's source on the tap SA (the fix of vcm-stray-state) both samples ran through all their block decks by hand, but in the clean-clone run of 082cbbe, which has that fix, slow sample 5 stopped the same way at 41.8 us on node en. The three stops came 34 to 37 us after EN rose, about when the power-on reset releases READY (36 us after EN); what in that release stalls the solver was not found. The transfer deck needs no start-up, since it reads its first stair at 80 us, so EN is now high from time zero and the common-mode feed is on from time zero too: the run starts from the operating point with the bias enabled and READY already released. Samples 5, 8 and 20 then ran through all their block decks by hand (header and cells of the run of 082cbbe), and the model's transfer deck no longer meets the power-on reset's release at all.
+
+Starting with EN high was not the end of it. In the clean-clone run of 301690a, slow sample 11 reached its operating point only through ngspice's fallback transient, and its transfer deck then stopped at 18.3 us, again on node en. In that deck EN came through 1 kOhm into nothing but gate capacitance, a pole near a femtosecond, which the function bench had already met and given a 1 pF pad capacitance. With the same 1 pF on EN the transfer deck ran through by hand in samples 2, 5, 8, 11 and 20 of that run.
