@@ -11,6 +11,10 @@ xdut VDD 0 EN IREF RANGE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T
 vdd VDD 0 {vdd}
 ven en_source 0 {vdd}
 ren en_source EN 1k
+* the pad's capacitance, as in the function bench and the transfer deck: with gate capacitance
+* alone behind 1 kOhm, the operating point's fallback transient at slow on the lower range
+* stopped with 'timestep too small' (doc/failures/bench-startup-stall.md)
+cen EN 0 1p
 iref 0 IREF 1u
 riref IREF 0 1g
 vrange RANGE 0 {upper*vdd}

@@ -336,6 +336,9 @@ for any of them.
        read a false bend of 0.26 and 0.38 LSB at 160 kHz.
      - False bend; CI time
      - The dc bench, the model's transfer deck and the agree bench's transistor deck move to the
-       next stair only once two readings agree within a stated bound.
+       next stair only once two readings agree within a stated bound. They stop once a check,
+       exactly at the stair's end, and interpolate the reading one interval earlier as the
+       measurement does, so the deck and the measurement judge the same two readings (failure
+       note bench-run-time).
      - iv_nonlinearity and model_agreement at every corner; ``tests/test_dc.py`` and
        ``tests/test_stairs.py``; the README's CI time.

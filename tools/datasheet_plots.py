@@ -53,7 +53,7 @@ def plot_transfer(spec, folder):
     fig, (top, bottom) = figure(2)
     for upper, label in RANGES.items():
         for corner in CORNERS:
-            sweeps = dc.read_staircase(os.path.join(run_folder(spec, "dc", corner, upper), "dc.dat"))
+            sweeps, _ = dc.read_staircase(os.path.join(run_folder(spec, "dc", corner, upper), "dc.dat"))
             codes = np.array([code for code, _, _ in sweeps[0]])
             vdiff = np.array([outp - outn for _, outp, outn in sweeps[0]])
             if corner == "tt":

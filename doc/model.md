@@ -70,7 +70,7 @@ The true INL of a profile is its transitions by the endpoint fit of T_1 and T_10
 | transfer.sp | ds_bias, ds_vcm, ds_ota and ds_feedback with 2 pF per side, fed at the summing nodes with the arrays' common-mode current and a staircase of I_diff from -20 to +20 uA in 33 stairs (the widest code is +-18.25 uA), each stair read once settled |
 | stimulus_noise.sp | .noise of V(OUTP, OUTN) of the whole stimulus on each range, arrays included, at the top of the ADC span (56 units, dither 3, fine 16), from 0.01 Hz to 2 GHz |
 
-The arrays deck is a DC sweep, because a transient over the same 74 codes took 216 s at slow with the extracted array and the sweep takes 12 s. The stage's operating point at slow comes out of gmin and source stepping in a stray state (outputs and summing nodes near 0.27 V), which it leaves only after 50 to 200 us. The transfer deck therefore starts with EN low, raises it at 5 us as the startup bench does, and ramps the arrays' common-mode current in from 5 to 25 us; each stair is read only with the outputs' common mode within 50 mV of 0.6 V (`doc/failures/model-transfer-start.md`). It ends on a stair at zero and writes its settled nodes, and the noise deck starts its operating point from them as `.nodeset` lines and fails unless its outputs sit near 0.6 V.
+The arrays deck is a DC sweep, because a transient over the same 74 codes took 216 s at slow with the extracted array and the sweep takes 12 s. The stage's operating point at slow once came out of gmin and source stepping in a stray state (outputs and summing nodes near 0.27 V), which the bandgap's start-up kick held; the kick now pulls VG towards the tap SA and the state is gone (`doc/failures/vcm-stray-state.md`). The transfer deck starts with EN high from time zero behind 1 kOhm and 1 pF, with the arrays' common-mode current on from time zero, so the run begins at the operating point with the power-on reset already released; with EN rising at 5 us some slow samples stopped with 'timestep too small' around READY's release (`doc/failures/bench-startup-stall.md`). Each stair is still read only with the outputs' common mode within 50 mV of 0.6 V (`doc/failures/model-transfer-start.md`). It ends on a stair at zero and writes its settled nodes, and the noise deck starts its operating point from them as `.nodeset` lines and fails unless its outputs sit near 0.6 V.
 
 The noise spectrum is integrated from 32.6 Hz to 1 GHz into `noise_upper` and `noise_lower`, because the ADC's sampler sees the stage's noise up to its own bandwidth, and over each of the six bands from 0.03 to 32.6 Hz into the drift lines.
 

@@ -13,3 +13,7 @@ In the planted-fault run of F2 in the CI run of 4901c8f, slow sample 20's transf
 The shunt was not enough. In the clean-clone run of 0c1db54 the model's transfer deck stopped the same way at slow in sample 8 (upper range, 38.7 us) and sample 20 (lower range, 41.4 us), again on QA, and by hand both did so again, sample 20 at the same time to the nanosecond. With MSKK's source on the tap SA (the fix of vcm-stray-state) both samples ran through all their block decks by hand, but in the clean-clone run of 082cbbe, which has that fix, slow sample 5 stopped the same way at 41.8 us on node en. The three stops came 34 to 37 us after EN rose, about when the power-on reset releases READY (36 us after EN); what in that release stalls the solver was not found. The transfer deck needs no start-up, since it reads its first stair at 80 us, so EN is now high from time zero and the common-mode feed is on from time zero too: the run starts from the operating point with the bias enabled and READY already released. Samples 5, 8 and 20 then ran through all their block decks by hand (header and cells of the run of 082cbbe), and the model's transfer deck no longer meets the power-on reset's release at all.
 
 Starting with EN high was not the end of it. In the clean-clone run of 301690a, slow sample 11 reached its operating point only through ngspice's fallback transient, and its transfer deck then stopped at 18.3 us, again on node en. In that deck EN came through 1 kOhm into nothing but gate capacitance, a pole near a femtosecond, which the function bench had already met and given a 1 pF pad capacitance. With the same 1 pF on EN the transfer deck ran through by hand in samples 2, 5, 8, 11 and 20 of that run.
+
+## The startup bench at one crossing
+
+In `make crossings` on commit 082cbbe, the startup bench at sf_cold (sf, 1.32 V, -40 C), started by an EN edge through 1 kOhm with gate capacitance alone on EN, wrote its initial operating point and then ran for 13 minutes without finishing, against about a minute at every other crossing and corner; it was stopped by hand so that the sweep could go on, and the crossings record lists it without a figure. The same bench started at full supply at that crossing settled, and the bench has no pad capacitance on EN, which the function bench, the dc bench and the transfer deck each needed. It stays on the open list.
