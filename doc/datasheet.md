@@ -110,7 +110,8 @@ with an ADC whose offset exceeds about 50 mV on the upper range (the lowest code
   filter and 1,370 um2 in the power-on reset. MIM lies above Metal5, so it can be placed over the
   arrays and the bias.
 - The output common mode is 0.6 V from an internal bandgap. It stays within 25 mV at every
-  corner and over 30 mismatch seeds at tt and slow.
+  corner and crossing without mismatch; over 30 mismatch seeds at tt and slow it was shown on the
+  stage before revision B, and that record has not been made again.
 - IREF must flow into the pin. Its accuracy sets the full scale, which the endpoint fit removes.
 - The stimulus adds its own noise to the ADC's, and a slower drift below 32.6 Hz. Both are
   estimates from ngspice's .noise of the whole stimulus at the top of the ADC span, and both are
