@@ -16,4 +16,4 @@ Starting with EN high was not the end of it. In the clean-clone run of 301690a, 
 
 ## The startup bench at one crossing
 
-In `make crossings` on commit 082cbbe, the startup bench at sf_cold (sf, 1.32 V, -40 C), started by an EN edge through 1 kOhm with gate capacitance alone on EN, wrote its initial operating point and then ran for 13 minutes without finishing, against about a minute at every other crossing and corner; it was stopped by hand so that the sweep could go on, and the crossings record lists it without a figure. The same bench started at full supply at that crossing settled, and the bench has no pad capacitance on EN, which the function bench, the dc bench and the transfer deck each needed. It stays on the open list.
+In `make crossings` on commit 082cbbe, the startup bench at sf_cold (sf, 1.32 V, -40 C), started by an EN edge through 1 kOhm with gate capacitance alone on EN, wrote its initial operating point and then ran for 13 minutes without finishing, against about a minute at every other crossing and corner; it was stopped by hand so that the sweep could go on, and the crossings record lists it without a figure. The same bench started at full supply at that crossing settled. With 1 pF on EN, as the function bench, the dc bench and the transfer deck have, the bench read the same figures at tt, slow and fast to four digits, but at sf_cold it stopped with 'timestep too small' 5.1 us after EN rose, on ds_bias's inverted enable ENB, instead of crawling (`signoff sim sweeps/crossings.toml startup --corner sf_cold --samples 0 --schematic`, a copy of the bench). The pad capacitance was therefore not taken into this bench, and the stall at that crossing stays on the open list: it lies in ds_bias's enable path as EN rises, not in the pin.
