@@ -27,7 +27,7 @@ RAMP_FRACTION = 0.999
 MERGE_S = 0.1e-6
 
 # Outside this band around 0.6 V the stage has not started (the output common-mode limit)
-COMMON_MODE_V = 0.6
+COMMON_MODE_V = startup.COMMON_MODE_V
 COMMON_MODE_BAND_V = 0.025
 
 SUPPLY = "v(vdd)"
