@@ -17,11 +17,12 @@ def sweep(step=0.0109375, common=0.6, bow=None):
     return rows
 
 
-def staircase(sweeps, unsettled=None):
+def staircase(sweeps, unsettled=None, common_moving=None):
     """wrdata text of the settled transient staircase: each stair starts with an unsettled sample
     and holds its final value over the last 2 us, except that unsettled maps stairs to the volts
-    by which V_diff still moves there. Odd sweeps run down the codes, as in the bench, and the
-    transient ends at the first code that a sweep lacks."""
+    by which V_diff still moves there (OUTP alone moves, so the common mode moves by half), and
+    common_moving to the volts by which both outputs move together. Odd sweeps run down the codes,
+    as in the bench, and the transient ends at the first code that a sweep lacks."""
     lines, time = ["time v(stair) v(outp) v(outn)"], 0.0
     order = [(sweep, code) for sweep in range(len(sweeps))
              for code in (range(64, -1, -1) if sweep % 2 else range(65))]
@@ -30,7 +31,9 @@ def staircase(sweeps, unsettled=None):
             break
         _, outp, outn = sweeps[sweep][code]
         moving = (unsettled or {}).get(stair, 0.0)
-        for offset, (high, low) in ((0.0, (0.0, 1.2)), (1e-6, (outp - moving, outn)), (3e-6, (outp, outn))):
+        together = (common_moving or {}).get(stair, 0.0)
+        for offset, (high, low) in ((0.0, (0.0, 1.2)), (1e-6, (outp - moving - together, outn - together)),
+                                    (3e-6, (outp, outn))):
             lines.append(f"{time + offset:.9g} {stair} {high:.9g} {low:.9g}")
         lines.append(f"{time + 3.001e-6:.9g} {stair + 0.5} 0 0")
         time += 3.002e-6
@@ -45,18 +48,19 @@ def write(text):
 
 class DcTest(unittest.TestCase):
     def test_full_scale_of_the_upper_range(self):
-        sweeps, drift = dc.read_staircase(write(staircase([sweep()] * 2)))
-        self.assertLess(drift, 1e-9)
+        sweeps, drifts, cm_drifts = dc.read_staircase(write(staircase([sweep()] * 2)))
+        self.assertLess(max(drifts), 1e-9)
+        self.assertLess(max(cm_drifts), 1e-9)
         self.assertEqual(len(sweeps), 2)
         self.assertAlmostEqual(dc.full_scale(sweeps[0]), 0.7, places=6)
 
     def test_each_code_takes_its_last_sample(self):
-        sweeps, _ = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61)])))
+        sweeps, _, _ = dc.read_staircase(write(staircase([sweep(), sweep(common=0.61)])))
         self.assertAlmostEqual(dc.common_mode_error(sweeps), 0.01, places=9)
         self.assertEqual([len(rows) for rows in sweeps], [65] * 2)
 
     def test_downward_sweep_keeps_code_order(self):
-        sweeps, _ = dc.read_staircase(write(staircase([sweep(), sweep(step=0.005)])))
+        sweeps, _, _ = dc.read_staircase(write(staircase([sweep(), sweep(step=0.005)])))
         self.assertEqual([row[0] for row in sweeps[1]], [float(code) for code in range(65)])
         self.assertAlmostEqual(dc.full_scale(sweeps[1]), 0.32, places=6)
 
@@ -120,23 +124,56 @@ class DcTest(unittest.TestCase):
         with self.assertRaises(dc.DcError):
             dc.read_staircase(path)
 
-    def test_unsettled_stair_fails(self):
-        # stair 70 is code 59 of the downward sweep
-        with self.assertRaisesRegex(dc.DcError, "stair 70 has not settled: V_diff moved 5 uV"):
-            dc.read_staircase(write(staircase([sweep()] * 2, unsettled={70: 5e-6})))
-        for moving, worst in (((3e-6, 8e-6), 100), ((8e-6, 3e-6), 3)):
-            with self.assertRaisesRegex(dc.DcError, f"stair {worst} has not settled.*2 stairs over it"):
-                dc.read_staircase(write(staircase([sweep()] * 2, unsettled=dict(zip((3, 100), moving)))))
-        sweeps, drift = dc.read_staircase(write(staircase([sweep()] * 2, unsettled={3: 0.4e-6, 100: 0.7e-6})))
-        self.assertAlmostEqual(drift, 0.7e-6, delta=1e-12)
+    def test_drifts_of_each_stair(self):
+        # stair 70 is code 59 of the downward sweep; OUTP alone moves, so the common mode moves by half
+        _, drifts, cm_drifts = dc.read_staircase(write(staircase([sweep()] * 2, unsettled={70: 5e-6})))
+        self.assertAlmostEqual(drifts[70], 5e-6, delta=1e-12)
+        self.assertAlmostEqual(cm_drifts[70], 2.5e-6, delta=1e-12)
+        self.assertEqual(int(drifts.argmax()), 70)
+        _, drifts, cm_drifts = dc.read_staircase(write(staircase([sweep()] * 2, common_moving={4: 40e-6})))
+        self.assertLess(drifts[4], 1e-9)
+        self.assertAlmostEqual(cm_drifts[4], 40e-6, delta=1e-12)
 
-    def test_unsettled_stair_fails_the_command(self):
-        path = write(staircase([sweep()] * 2, unsettled={12: 2e-6}))
-        output = io.StringIO()
-        with mock.patch.dict(os.environ, {"SIGNOFF_UPPER": "1"}), contextlib.redirect_stdout(output), \
-                contextlib.redirect_stderr(io.StringIO()):
-            self.assertEqual(dc.main([path]), 1)
-        self.assertEqual(output.getvalue(), "")
+    def run_main(self, text, upper="1"):
+        output, errors = io.StringIO(), io.StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_UPPER": upper}), contextlib.redirect_stdout(output), \
+                contextlib.redirect_stderr(errors):
+            status = dc.main([write(text)])
+        printed = dict(line.split(" = ") for line in output.getvalue().splitlines())
+        return status, printed, errors.getvalue()
+
+    def test_unsettled_stair_leaves_full_scale_and_bend_unmeasured(self):
+        status, printed, errors = self.run_main(staircase([sweep()] * 2, unsettled={70: 5e-6}))
+        self.assertEqual(status, 0)
+        self.assertEqual(sorted(printed), ["cm_error_mv", "cm_error_signed_mv", "settle_drift_uv"])
+        self.assertAlmostEqual(float(printed["settle_drift_uv"]), 5.0, places=3)
+        self.assertIn("stair 70 has not settled: V_diff moved 5 uV", errors)
+        for moving, worst in (((3e-6, 8e-6), 100), ((8e-6, 3e-6), 3)):
+            status, printed, errors = self.run_main(staircase([sweep()] * 2, unsettled=dict(zip((3, 100), moving))))
+            self.assertNotIn("fs_vpp", printed)
+            self.assertRegex(errors, f"stair {worst} has not settled.*2 stairs over it")
+        status, printed, errors = self.run_main(staircase([sweep()] * 2, unsettled={3: 0.4e-6, 100: 0.7e-6}))
+        self.assertAlmostEqual(float(printed["settle_drift_uv"]), 0.7, places=3)
+        self.assertIn("iv_inl_lsb", printed)
+        self.assertIn("fs_vpp", printed)
+
+    def test_unsettled_common_mode_fails_the_command(self):
+        status, printed, errors = self.run_main(staircase([sweep()] * 2, common_moving={12: 40e-6}))
+        self.assertEqual(status, 1)
+        self.assertEqual(printed, {})
+        self.assertIn("stair 12 has not settled: the common mode moved 40 uV", errors)
+        status, printed, _ = self.run_main(staircase([sweep()] * 2, common_moving={12: 20e-6}))
+        self.assertEqual(status, 0)
+        self.assertIn("fs_vpp", printed)
+
+    def test_creeping_collapsed_output_still_reads_its_common_mode(self):
+        # An inverted common-mode loop: both outputs near 25 mV and V_diff still creeping
+        flat = [(float(code), 0.025 - 1e-5 * code, 0.026) for code in range(65)]
+        status, printed, errors = self.run_main(staircase([flat] * 2, unsettled={65: 4.85e-6}))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(float(printed["cm_error_signed_mv"]), -574.8, delta=0.1)
+        self.assertNotIn("fs_vpp", printed)
+        self.assertIn("has not settled", errors)
 
 
 class UpperTest(unittest.TestCase):

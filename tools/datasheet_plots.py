@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-from dsmeas import benchadc, dc, loop, model, rundata  # noqa: E402
+from dsmeas import benchadc, dc, loop, model, rundata, stairs  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 RANGES = {1: "upper range (0.7 V p-p)", 0: "lower range (0.35 V p-p)"}
@@ -53,7 +53,11 @@ def plot_transfer(spec, folder):
     fig, (top, bottom) = figure(2)
     for upper, label in RANGES.items():
         for corner in CORNERS:
-            sweeps, _ = dc.read_staircase(os.path.join(run_folder(spec, "dc", corner, upper), "dc.dat"))
+            path = os.path.join(run_folder(spec, "dc", corner, upper), "dc.dat")
+            sweeps, diff_drifts, _ = dc.read_staircase(path)
+            problem = stairs.unsettled(diff_drifts, stairs.DC_BOUND)
+            if problem:
+                raise SystemExit(f"datasheet_plots: {path}: {problem}")
             codes = np.array([code for code, _, _ in sweeps[0]])
             vdiff = np.array([outp - outn for _, outp, outn in sweeps[0]])
             if corner == "tt":

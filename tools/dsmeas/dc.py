@@ -12,6 +12,9 @@ CODES = 65
 COMMON_MODE = 0.600
 ADC_SPAN = {1: 0.5, 0: 0.25}
 ADC_CODES = 1024
+# The common mode is read against the 25 mV output_cm row; a stair whose common mode still moves
+# by more than a thousandth of that over the last settle interval gives no reading.
+CM_BOUND = 25e-6
 
 
 class DcError(ValueError):
@@ -20,16 +23,16 @@ class DcError(ValueError):
 
 def read_staircase(path, sweeps=2):
     """Rows of (code, outp, outn) for each sweep, from a wrdata file of v(stair), v(outp), v(outn)
-    over the settled staircase of stairs.dc_steps(), and the worst stair's drift over the last
-    settle interval. Each code is read at the end of its stair, and a stair that had not
-    settled to stairs.DC_BOUND fails."""
+    over the settled staircase of stairs.dc_steps(), each code read at the end of its stair, with
+    each stair's drift over its last settle interval: of V_diff, and of the common mode. Nothing
+    is judged here; main() judges each figure on the drift of what it reads."""
     try:
         data = rundata.read_table(path, DcError)
     except OSError as error:
         raise DcError(f"{path}: {error.strerror}") from None
     steps = stairs.dc_steps()
     try:
-        readings, drifts = stairs.settled_readings(data, len(steps), stairs.DC_BOUND)
+        readings, changes = stairs.stair_readings(data, len(steps))
     except stairs.SettleError as problem:
         raise DcError(f"{path}: {problem}") from None
     found = {(state["SWEEP"], state["CODE"]): (float(state["CODE"]), outp, outn)
@@ -40,7 +43,7 @@ def read_staircase(path, sweeps=2):
         if None in rows:
             raise DcError(f"{path}: sweep {sweep} lacks code {rows.index(None)}")
         result.append(rows)
-    return result, float(np.max(drifts))
+    return result, np.abs(changes[:, 0] - changes[:, 1]), np.abs(changes[:, 0] + changes[:, 1]) / 2
 
 
 def common_mode_error(sweeps):
@@ -90,15 +93,27 @@ def main(arguments):
         return 2
     try:
         span = adc_span(os.environ.get("SIGNOFF_UPPER"))
-        sweeps, drift = read_staircase(arguments[0])
+        sweeps, diff_drifts, cm_drifts = read_staircase(arguments[0])
+        problem = stairs.unsettled(cm_drifts, CM_BOUND, what="the common mode")
+        if problem:
+            raise DcError(f"{arguments[0]}: {problem}")
         error = common_mode_error(sweeps)
     except DcError as problem:
         print(f"dc: {problem}", file=sys.stderr)
         return 1
     print(f"cm_error_signed_mv = {error * 1e3:.3f}")
     print(f"cm_error_mv = {abs(error) * 1e3:.3f}")
+    print(f"settle_drift_uv = {np.max(diff_drifts) * 1e6:.4f}")
+
+    # The deck holds each stair until V_diff settles to stairs.DC_BOUND, which the bend needs. A
+    # stair still moving after its longest hold leaves the full scale and the bend unmeasured, and
+    # signoff reports them as not measured; the common mode above, which its own bound judges,
+    # still judges the circuit (an inverted common-mode loop can leave V_diff creeping).
+    problem = stairs.unsettled(diff_drifts, stairs.DC_BOUND)
+    if problem:
+        print(f"dc: no full scale or I-to-V bend: {arguments[0]}: {problem}", file=sys.stderr)
+        return 0
     print(f"fs_vpp = {full_scale(sweeps[0]):.5f}")
-    print(f"settle_drift_uv = {drift * 1e6:.4f}")
 
     # A transfer that does not rise has no bend. The common mode and full scale above still judge
     # the broken circuit, and signoff reports the missing iv_inl_lsb as not measured.

@@ -175,11 +175,10 @@ def longest_run(stairs, first, longest):
     return first + stairs * (longest + 2 * SETTLE_INTERVAL)
 
 
-def settled_readings(data, stairs, bound, signals=("v(outp)", "v(outn)"), interval=SETTLE_INTERVAL):
-    """Each stair's last sample of the signals, from a transient with time and v(stair) columns.
-    The stair is judged on the difference of the first two signals against its value one
-    interval earlier; the worst stair over the bound fails. Returns the readings as a
-    (stairs, signals) array and each stair's drift over the interval in volts."""
+def stair_readings(data, stairs, signals=("v(outp)", "v(outn)"), interval=SETTLE_INTERVAL):
+    """Each stair's last sample of the signals, from a transient with time and v(stair) columns,
+    and each signal's signed change over the stair's last interval. Returns the readings and the
+    changes, both as (stairs, signals) arrays; nothing is judged here."""
     try:
         time, stair = np.asarray(data["time"], dtype=float), np.asarray(data["v(stair)"], dtype=float)
         values = np.array([np.asarray(data[name], dtype=float) for name in signals])
@@ -187,8 +186,7 @@ def settled_readings(data, stairs, bound, signals=("v(outp)", "v(outn)"), interv
         raise SettleError(f"transient lacks {missing}") from None
     if time.size < 2 or values.shape[1] != time.size or stair.size != time.size:
         raise SettleError("transient columns differ in length or are empty")
-    judged = values[0] - values[1]
-    readings, drifts = np.zeros((stairs, len(signals))), np.zeros(stairs)
+    readings, changes = np.zeros((stairs, len(signals))), np.zeros((stairs, len(signals)))
     for index in range(stairs):
         inside = np.flatnonzero(np.abs(stair - index) < STAIR_FLAT)
         if inside.size == 0:
@@ -200,12 +198,31 @@ def settled_readings(data, stairs, bound, signals=("v(outp)", "v(outn)"), interv
         if earlier < time[first]:
             raise SettleError(f"stair {index} lasted {time[last] - time[first]:.3g} s, less than one interval")
         readings[index] = values[:, last]
-        drifts[index] = abs(judged[last] - np.interp(earlier, time[first:last + 1], judged[first:last + 1]))
+        changes[index] = [signal[last] - np.interp(earlier, time[first:last + 1], signal[first:last + 1])
+                          for signal in values]
+    return readings, changes
+
+
+def unsettled(drifts, bound, interval=SETTLE_INTERVAL, what="V_diff"):
+    """None if every stair's drift is within the bound, else the reason naming the worst stair."""
     worst = int(np.argmax(drifts))
-    if drifts[worst] > bound:
-        raise SettleError(f"stair {worst} has not settled: V_diff moved {drifts[worst] * 1e6:.3g} uV in the last "
-                          f"{interval * 1e6:.3g} us, bound {bound * 1e6:.3g} uV "
-                          f"({np.count_nonzero(drifts > bound)} stairs over it)")
+    if drifts[worst] <= bound:
+        return None
+    return (f"stair {worst} has not settled: {what} moved {drifts[worst] * 1e6:.3g} uV in the last "
+            f"{interval * 1e6:.3g} us, bound {bound * 1e6:.3g} uV "
+            f"({np.count_nonzero(drifts > bound)} stairs over it)")
+
+
+def settled_readings(data, stairs, bound, signals=("v(outp)", "v(outn)"), interval=SETTLE_INTERVAL):
+    """Each stair's last sample of the signals, from a transient with time and v(stair) columns.
+    The stair is judged on the difference of the first two signals against its value one
+    interval earlier; the worst stair over the bound fails. Returns the readings as a
+    (stairs, signals) array and each stair's drift over the interval in volts."""
+    readings, changes = stair_readings(data, stairs, signals, interval)
+    drifts = np.abs(changes[:, 0] - changes[:, 1])
+    problem = unsettled(drifts, bound, interval)
+    if problem:
+        raise SettleError(problem)
     return readings, drifts
 
 
