@@ -38,7 +38,9 @@ run again at every corner on it ("dc bench, final commit", `signoff sim signoff/
 The clean-clone run was stopped before its planted faults and the sign-off of ds_msb_array, so no
 whole `.ci/run` of the final commit was made; `signoff run signoff/ds_msb_array.toml` on the
 final tree ended SIGNOFF PASS, planted fault F1 on the final dc bench read 580.8 mV of
-common-mode error at tt on the upper range against the 25 mV row, and planted fault F2 on the
+common-mode error at tt on the upper range against the 25 mV row (and 571.8 mV at fast on the
+lower range, where V_diff still crept and the full scale and bend went unmeasured; see
+`doc/failures/dc-fault-unsettled.md`), and planted fault F2 on the
 final tree read 5.88 to 6.25 LSB in the model bench over its 20 samples at slow, all of which ran. In every transistor figure ds_msb_array is
 simulated as extracted from its layout and every other block as its schematic with estimated
 wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors
