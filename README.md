@@ -29,19 +29,14 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 ## Results
 
 The figures below come from ngspice, or from the real-number model fed by ngspice at the same
-corner and sample. Most come from a run of `.ci/run` on a clean clone of commit 404f83e with an
-empty HOME ("CI 404f83e"). Its dc bench at slow on the lower range never found its operating
-point: ngspice's fallback transient stopped with 'timestep too small' and the deck tried again
-until the run was stopped. The final commit gives EN 1 pF of pad capacitance in the dc bench, as
-the function bench and the model's transfer deck have, and the dc figures come from the dc bench
-run again at every corner on it ("dc bench, final commit", `signoff sim signoff/dryspan.toml dc`).
-The clean-clone run was stopped before its planted faults and the sign-off of ds_msb_array, so no
-whole `.ci/run` of the final commit was made; `signoff run signoff/ds_msb_array.toml` on the
-final tree ended SIGNOFF PASS, planted fault F1 on the final dc bench read 580.8 mV of
-common-mode error at tt on the upper range against the 25 mV row (and 571.8 mV at fast on the
-lower range, where V_diff still crept and the full scale and bend went unmeasured; see
-`doc/failures/dc-fault-unsettled.md`), and planted fault F2 on the
-final tree read 5.88 to 6.25 LSB in the model bench over its 20 samples at slow, all of which ran. In every transistor figure ds_msb_array is
+corner and sample. They come from a run of `.ci/run` on a clean clone of commit 3cf0893 with an
+empty HOME ("CI 3cf0893"), which exited 0: `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN,
+with the six rows of signoff/pending missed and the three planted faults F1, F2 and F4 caught,
+and `signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS. The commits after it change only
+documents and signoff/pending. Planted fault F1 read 571.8 mV of common-mode error at fast on the
+lower range in a patched copy on 3cf0893 (`signoff sim signoff/dryspan.toml dc --corner fast --at
+upper=0`), where V_diff still crept and the full scale and bend went unmeasured
+(`doc/failures/dc-fault-unsettled.md`). In every transistor figure ds_msb_array is
 simulated as extracted from its layout and every other block as its schematic with estimated
 wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors
 high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's mismatch models with
@@ -49,45 +44,45 @@ fixed seeds. A figure under both ranges is the worse of the two.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | CI 404f83e |
-| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | CI 404f83e |
-| function: searches found (of 12), missing code 511 (project row) | at least 12 | 12 | 12 | 12 | CI 404f83e |
-| function: mid-scale INL estimate error, missing code 511 (project row) | at most 1.0 LSB | 0.15 | 0.13 | 0.19 | CI 404f83e |
-| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.630 | dc bench, final commit |
-| dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | dc bench, final commit |
-| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | dc bench, final commit |
-| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 404f83e |
-| loop: differential phase margin, both ranges | at least 55 deg | 92.0 | 98.5 | 85.8 | CI 404f83e |
-| loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 404f83e |
-| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 60.9 | 72.2 | CI 404f83e |
-| startup: bias settled after EN | at most 50 us | 23.9 | 22.3 | 27.3 | CI 404f83e |
-| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 0 | 12.2 | 0 | CI 404f83e |
-| startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 404f83e |
-| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.8 | 12.8 | 14.7 | CI 404f83e |
-| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 404f83e |
-| carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.015 | -0.003 | CI 404f83e |
-| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.18 | CI 404f83e |
-| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | CI 404f83e |
-| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.073 | | | CI 404f83e |
-| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.69 to +0.30% | | | CI 404f83e |
-| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI 404f83e |
-| model: INL estimation error, full mode, worse range, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.212 to 0.340 | | CI 404f83e |
-| model: the same, quick mode (printed) | | | 0.68 to 0.90 | | CI 404f83e |
-| model outside CI: INL estimation error, full mode, samples 1 and 2 | at most 0.4 LSB (0.25 stretch) | 0.240 to 0.271 | | 0.285 to 0.312 | model bench on the final commit, `signoff sim signoff/dryspan.toml model --corner tt,fast --samples 2` |
-| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0016 | 0.0003 | 0.0027 | CI 404f83e |
-| agree: fine span, model against transistors (project row) | within 0.05% | -0.0007 | +0.0004 | -0.0058 | CI 404f83e |
-| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.094 | 0.087 | 0.101 | CI 404f83e |
-| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI 404f83e |
-| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI 404f83e |
-| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI 404f83e |
-| logic: failures of the self-checking bench | 0 | 0 | | | CI 404f83e |
-| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI 404f83e |
-| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.093 ns | | | CI 404f83e |
+| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | CI 3cf0893 |
+| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | CI 3cf0893 |
+| function: searches found (of 12), missing code 511 (project row) | at least 12 | 12 | 12 | 12 | CI 3cf0893 |
+| function: mid-scale INL estimate error, missing code 511 (project row) | at most 1.0 LSB | 0.15 | 0.13 | 0.19 | CI 3cf0893 |
+| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.630 | CI 3cf0893 |
+| dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 3cf0893 |
+| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 3cf0893 |
+| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 3cf0893 |
+| loop: differential phase margin, both ranges | at least 55 deg | 92.0 | 98.5 | 85.8 | CI 3cf0893 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 3cf0893 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 60.9 | 72.2 | CI 3cf0893 |
+| startup: bias settled after EN | at most 50 us | 23.9 | 22.3 | 27.3 | CI 3cf0893 |
+| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 0 | 12.2 | 0 | CI 3cf0893 |
+| startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 3cf0893 |
+| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.8 | 12.8 | 14.7 | CI 3cf0893 |
+| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 3cf0893 |
+| carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.015 | -0.003 | CI 3cf0893 |
+| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.18 | CI 3cf0893 |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | CI 3cf0893 |
+| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.073 | | | CI 3cf0893 |
+| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.69 to +0.30% | | | CI 3cf0893 |
+| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI 3cf0893 |
+| model: INL estimation error, full mode, worse range, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.212 to 0.340 | | CI 3cf0893 |
+| model: the same, quick mode (printed) | | | 0.68 to 0.90 | | CI 3cf0893 |
+| model outside CI: INL estimation error, full mode, samples 1 and 2 | at most 0.4 LSB (0.25 stretch) | 0.240 to 0.271 | | 0.285 to 0.312 | model bench on commit 62939f9, whose circuits are those of 3cf0893, `signoff sim signoff/dryspan.toml model --corner tt,fast --samples 2` |
+| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0016 | 0.0003 | 0.0027 | CI 3cf0893 |
+| agree: fine span, model against transistors (project row) | within 0.05% | -0.0007 | +0.0004 | -0.0058 | CI 3cf0893 |
+| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.094 | 0.087 | 0.101 | CI 3cf0893 |
+| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI 3cf0893 |
+| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI 3cf0893 |
+| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI 3cf0893 |
+| logic: failures of the self-checking bench | 0 | 0 | | | CI 3cf0893 |
+| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI 3cf0893 |
+| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.093 ns | | | CI 3cf0893 |
 
 The function bench runs the whole stimulus on transistors with the controller in d_cosim
 (Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC with
 a known INL (a bow of 2.0 LSB at mid-scale, and a missing code 511, both typed into
-`tests/cases/`). A run took 1241 to 1297 s of analysis in CI 404f83e.
+`tests/cases/`). A run took 1270 to 1429 s of analysis in CI 3cf0893.
 
 The rows on the pending list are the noise and drift rows on both ranges, the fine span over 30
 samples, the I-to-V bend at fast, and two open items without a colon: the 30-seed common-mode
@@ -113,33 +108,33 @@ commit (`doc/model_noise_floor.md`). Over 20 noise seeds at slow without mismatc
 
 ### Run time, bench by bench
 
-Minutes of wall time a bench took in CI 404f83e, summed over its runs and for its longest run,
-with 8 runs at a time on the 8 cores of this machine and, for part of the run, sweeps and checks
-of this project beside them at lower priority; each run is one ngspice or command on one thread. The dc bench's line is from its
-run on the final commit, with five runs at a time.
+Minutes of wall time a bench took in CI 3cf0893, summed over its runs and for its longest run,
+with 8 runs at a time on the 8 cores of this machine and, from 40 minutes in, the 120 dc runs of
+`make cm-seeds` beside them at the lowest priority (nice 19); each run is one ngspice or command
+on one thread. A run's time is taken from its folder, from its command file to its last file.
 
 | bench | runs | minutes, all runs | minutes, longest run |
 |---|---|---|---|
-| function | 6 | 141.3 | 26.3 |
-| model | 20 | 47.0 | 4.5 |
-| dc | 6 | 40.3 | 8.1 |
-| loop | 6 | 22.4 | 10.1 |
-| unit | 10 | 15.7 | 1.8 |
-| agree | 3 | 14.8 | 5.5 |
-| settle | 6 | 11.9 | 2.5 |
-| flow | 1 | 8.2 | 8.2 |
-| carry | 33 | 7.3 | 0.4 |
-| ramp | 3 | 3.0 | 1.1 |
-| startup | 6 | 2.5 | 1.0 |
-| logic | 1 | 1.7 | 1.7 |
-| power | 1 | 1.2 | 1.2 |
+| function | 6 | 136.7 | 23.9 |
+| model | 20 | 50.1 | 5.2 |
+| dc | 6 | 35.4 | 7.0 |
+| unit | 10 | 19.9 | 2.1 |
+| loop | 6 | 19.8 | 8.8 |
+| agree | 3 | 17.9 | 6.6 |
+| settle | 6 | 12.8 | 2.8 |
+| carry | 33 | 8.0 | 0.3 |
+| flow | 1 | 7.8 | 7.8 |
+| startup | 6 | 2.9 | 1.1 |
+| ramp | 3 | 2.7 | 1.1 |
+| logic | 1 | 1.5 | 1.5 |
+| power | 1 | 0.9 | 0.9 |
 | reset | 1 | 0.0 | 0.0 |
 
-The spec group's last run ended 56 minutes after the sign-off began. The function bench's runs
-with the missing-code case are the last ones that the sign-off starts, about 24 minutes in, so
-they set the group's end. The planted faults and the sign-off of ds_msb_array were not reached in
-that run; in the CI run of 4901c8f they took 23 and 6 minutes, before the dc, loop and unit
-benches and the model's transfer deck were made faster (`doc/failures/bench-run-time.md`).
+The whole `.ci/run` took 79.4 minutes, against the 80 that the stage's revision B may take: the
+build and the tests about 1, the spec group 51.2, the three planted faults 23.8 and the sign-off
+of ds_msb_array 3.6. The function bench's runs with the missing-code case are the last ones that
+the sign-off starts, so they set the spec group's end, and the fault F2 runs the model bench's 20
+samples again (`doc/failures/bench-run-time.md`).
 
 ## Design notes
 
