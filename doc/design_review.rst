@@ -58,7 +58,9 @@ for any of them.
        pair is now 16/16 um and the bandgap mirrors 12/24 um, and the OTA's common-mode path was
        sized up too (doc/failures/common-mode-mismatch.md).
      - dc bench at every corner in CI; `make cm-seeds` over 30 seeds at tt and slow, both ranges,
-       on the schematics: worst -10.4 mV (doc/common_mode_seeds.md).
+       on the schematics of 3cf0893 (revision B): worst +13.1 mV in 118 runs; two runs at slow
+       found no operating point and gave no figure, an open item
+       (doc/common_mode_seeds.md, doc/failures/dc-bench-seed-operating-point.md).
    * - R6
      - A fine array fed by two unit cells has a span error of 1.3 to 2.1% at 3 sigma, a sawtooth
        of up to 0.24 LSB that DDEM and dither do not remove.

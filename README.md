@@ -86,7 +86,8 @@ a known INL (a bow of 2.0 LSB at mid-scale, and a missing code 511, both typed i
 
 The rows on the pending list are the noise and drift rows on both ranges, the fine span over 30
 samples, the I-to-V bend at fast, and two open items without a colon: the 30-seed common-mode
-record, not run again on the new stage, and the startup bench at one crossing (see below). The
+record, in which two runs at slow found no operating point (see below), and the startup bench at
+one crossing (see below). The
 stimulus noise fell from 0.40 and 0.69 LSB rms at tt (upper and lower range, the same measure on
 the stage before revision B) to 0.094 and 0.124, after seven recorded attempts on revision B
 (`doc/attempts/stimulus-noise.md`). The power stretch row of 90 uW is missed at 107.5 uW: output
@@ -104,7 +105,9 @@ startup bench started that way settles at every corner (`doc/failures/vcm-stray-
 `make model-noise-floor` was run again on commit 082cbbe, whose circuits are those of the final
 commit (`doc/model_noise_floor.md`). Over 20 noise seeds at slow without mismatch the model reads at most 0.282 LSB, with a mean of the per-seed worst of 0.240 LSB. 
 
-`make crossings` was run again on commit 082cbbe, whose circuits and crossing benches are those of the final commit, for all five of its benches (`doc/crossings.md`). Settling stays within 14.0 us, the loop margins at least 84.5, 73.9 and 55.8 deg (the bandgap's at fs, 1.32 V, -40 C, again the thinnest), the common-mode error within 4.2 mV and the carry within its rows. The I-to-V bend reads 0.057 and 0.046 LSB at ff, 1.08 V, 125 C, over the 0.04 LSB row as at fast, and 0.028 at ff, 1.32 V, 125 C. The startup bench at sf, 1.32 V, -40 C, started by EN, ran 13 minutes without finishing and was stopped; started at full supply at the same crossing it settled (`doc/failures/bench-startup-stall.md`, and an open item). `make cm-seeds` was started on the same commit and stopped after 8 of its 120 runs, to leave the machine to the clean-clone runs; its record is still the one from before revision B.
+`make crossings` was run again on commit 082cbbe, whose circuits and crossing benches are those of the final commit, for all five of its benches (`doc/crossings.md`). Settling stays within 14.0 us, the loop margins at least 84.5, 73.9 and 55.8 deg (the bandgap's at fs, 1.32 V, -40 C, again the thinnest), the common-mode error within 4.2 mV and the carry within its rows. The I-to-V bend reads 0.057 and 0.046 LSB at ff, 1.08 V, 125 C, over the 0.04 LSB row as at fast, and 0.028 at ff, 1.32 V, 125 C. The startup bench at sf, 1.32 V, -40 C, started by EN, ran 13 minutes without finishing and was stopped; started at full supply at the same crossing it settled (`doc/failures/bench-startup-stall.md`, and an open item).
+
+`make cm-seeds` was run on commit 3cf0893, beside its clean-clone CI run at the lowest priority (`doc/common_mode_seeds.md`). Of its 120 dc runs over 30 seeds at tt and slow on both ranges, 118 read the output common mode within the 25 mV row, the worst +13.1 mV at slow on the upper range (seed 8). Seed 24 at slow on the lower range and seed 13 at slow on the upper range found no operating point, and the dc deck then ran the failed analysis again until the bench's 60-minute limit; neither fault is fixed, and both stay open (`doc/failures/dc-bench-seed-operating-point.md`).
 
 ### Run time, bench by bench
 

@@ -4,9 +4,12 @@ Made by `make cm-seeds`, which runs the dc bench on the schematics over fixed mi
 
 | corner and range | runs | with a figure | worst (mV) | mean (mV) | sigma (mV) | worst seed | verdict |
 |---|---|---|---|---|---|---|---|
-| slow upper=0 | 30 | 30 | -10.082 | -2.597 | 3.333 | 16 | met |
-| slow upper=1 | 30 | 30 | -10.370 | -3.050 | 3.744 | 16 | met |
-| tt upper=0 | 30 | 30 | -9.632 | -2.471 | 3.236 | 16 | met |
-| tt upper=1 | 30 | 30 | -9.822 | -2.742 | 3.698 | 16 | met |
+| slow upper=0 | 30 | 29 | +12.555 | +2.518 | 4.629 | 8 | missed |
+| slow upper=1 | 30 | 29 | +13.112 | +2.745 | 4.793 | 8 | missed |
+| tt upper=0 | 30 | 30 | +11.067 | +1.161 | 4.241 | 8 | met |
+| tt upper=1 | 30 | 30 | +11.755 | +1.258 | 4.690 | 8 | met |
 
-Every run gave its figure.
+Runs that gave no figure:
+
+- slow upper=0 seed 24: Error: RHS "before + share * (v(outp)[after] - v(outn)[after] - before)" invalid
+- slow upper=1 seed 13: Error: RHS "before + share * (v(outp)[after] - v(outn)[after] - before)" invalid
