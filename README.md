@@ -85,9 +85,9 @@ a known INL (a bow of 2.0 LSB at mid-scale, and a missing code 511, both typed i
 `tests/cases/`). A run took 1270 to 1429 s of analysis in CI 3cf0893.
 
 The rows on the pending list are the noise and drift rows on both ranges, the fine span over 30
-samples, the I-to-V bend at fast, and two open items without a colon: the 30-seed common-mode
-record, in which two runs at slow found no operating point (see below), and the startup bench at
-one crossing (see below). The
+samples, the I-to-V bend at fast, and three open items without a colon: the 30-seed common-mode
+record, in which two runs at slow found no operating point (see below), the startup bench at one
+crossing (see below), and the 90 uW power stretch row, which gates nothing but is missed. The
 stimulus noise fell from 0.40 and 0.69 LSB rms at tt (upper and lower range, the same measure on
 the stage before revision B) to 0.094 and 0.124, after seven recorded attempts on revision B
 (`doc/attempts/stimulus-noise.md`). The power stretch row of 90 uW is missed at 107.5 uW: output
