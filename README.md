@@ -34,8 +34,8 @@ empty HOME ("CI 3cf0893"), which exited 0: `signoff run signoff/dryspan.toml` en
 with the six rows of signoff/pending missed and the three planted faults F1, F2 and F4 caught,
 and `signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS. The commits after it change only
 documents and signoff/pending. Planted fault F1 read 571.8 mV of common-mode error at fast on the
-lower range in a patched copy on 3cf0893 (`signoff sim signoff/dryspan.toml dc --corner fast --at
-upper=0`), where V_diff still crept and the full scale and bend went unmeasured
+lower range in a patched copy of 856b80b, whose code is that of 3cf0893 (`signoff sim
+signoff/dryspan.toml dc --corner fast --at upper=0`), where V_diff still crept and the full scale and bend went unmeasured
 (`doc/failures/dc-fault-unsettled.md`). In every transistor figure ds_msb_array is
 simulated as extracted from its layout and every other block as its schematic with estimated
 wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors
