@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 
-CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_array ds_dither_array ds_ota ds_feedback ds_filter
+CELLS := ds_bias ds_vcm ds_unit ds_msb_array ds_fine_element ds_fine_array ds_dither_array ds_ota ds_feedback ds_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist rtl bench test clean cm-seeds crossings model-noise-floor
@@ -37,22 +37,23 @@ build/netlist/ds_vcm_open.spice: build/netlist/ds_vcm.spice
 	@test $$(grep -c '^XM\(LO\|INN\) VGX ' $@.tmp) = 2 || { echo "$@: amplifier drains not found"; exit 1; }
 	@mv $@.tmp $@
 
-# Drawn array from the kit's devices; Magic prints the centroid of every class and group.
+# Drawn arrays from the kit's devices; Magic prints the centroid of every class and group.
 # Magic reads stdin after a failed script, so it gets /dev/null and must leave a new GDS.
 .PHONY: layout picture
-layout: build/layout/ds_msb_array.gds
+ARRAYS := ds_msb_array ds_fine_array ds_dither_array
+layout: $(ARRAYS:%=build/layout/%.gds)
 
-build/layout/ds_msb_array.gds: layout/ds_msb_array.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > $(@D)/ds_msb_array.log 2>&1
-	@test -s $@ || { echo "$@: not written (see $(@D)/ds_msb_array.log)"; exit 1; }
-	@grep -E '^(centroid|unit) ' $(@D)/ds_msb_array.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { echo "$@: not written (see $(@D)/$*.log)"; exit 1; }
+	@grep -E '^(centroid|unit|array) ' $(@D)/$*.log
 
-picture: doc/ds_msb_array.png
+picture: $(ARRAYS:%=doc/%.png)
 
-doc/ds_msb_array.png: build/layout/ds_msb_array.gds layout/picture.py
-	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+doc/%.png: build/layout/%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd script=layout/$*.tcl
 
 # Controller for d_cosim
 rtl: build/rtl/ds_controller_cosim.vvp
@@ -128,3 +129,15 @@ SIGNOFF_SPEC ?= build/signoff/dryspan/spec
 .PHONY: plots
 plots:
 	$(PLOT_PYTHON) tools/datasheet_plots.py $(SIGNOFF_SPEC) doc/plots
+
+# Fine rotation in the model: the model bench at slow over 5 samples, then the same searches with a
+# copy of the controller that keeps the static fine order, each with the fine span as built and
+# made ideal, and the ideal stimulus with one element 5% high
+.PHONY: fine-rotation
+FINE_ROTATION_SAMPLES := 5
+fine-rotation: all
+	rm -rf build/sweeps/fine_rotation
+	-signoff sim $(MODEL_CONFIG) model --corner slow --samples $(FINE_ROTATION_SAMPLES) -j 2 \
+	    --out build/sweeps/fine_rotation
+	PYTHONPATH=tools $(PYTHON) -m dsmeas.model --fine-rotation build/sweeps/fine_rotation/spec/model \
+	    doc/fine_rotation.md '`make fine-rotation`' $(MODEL_PROFILES)

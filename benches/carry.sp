@@ -1,5 +1,6 @@
 Dryspan carry bench: fine-array major carry and span against the MSB units
 .include ../spice/ds_stimulus.spice
+.include fine_static.sp
 
 * supply and reference, IREF with a finite source resistance
 vdd vdd 0 {vdd}
@@ -20,7 +21,12 @@ vsinkn sinkn 0 0.6
 xbias vdd 0 en iref vbp vbpc iota ivcm sinkp sinkn ready ds_bias
 xmsb vdd 0 vbp vbpc tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow tlow
 + msbp msbn ds_msb_array
-xfine vdd 0 vbp vbpc f0 f1 f2 f3 f4 f5 finep finen ds_fine_array
+xfine vdd 0 vbp vbpc e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19 e20 e21
++ e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39 e40 e41 e42 e43 e44 e45
++ e46 e47 e48 e49 e50 e51 e52 e53 e54 e55 e56 e57 e58 e59 e60 e61 e62 e63 finep finen ds_fine_array
+xstatic f0 f1 f2 f3 f4 f5 0 e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19
++ e20 e21 e22 e23 e24 e25 e26 e27 e28 e29 e30 e31 e32 e33 e34 e35 e36 e37 e38 e39 e40 e41 e42 e43
++ e44 e45 e46 e47 e48 e49 e50 e51 e52 e53 e54 e55 e56 e57 e58 e59 e60 e61 e62 e63 fine_static
 vtlow tlow 0 0
 
 * fine codes 0, 31, 32 and 63, one microsecond each

@@ -13,8 +13,10 @@ vdd VDD 0 {vdd}
 iref 0 IREF 1u
 riref IREF 0 1g
 
-* clock and controls, 50 kHz, 5 ns edges
-vclk CLK 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
+* clock and controls, 50 kHz, 5 ns rising edge
+* The falling edge takes 1 us, because only the bench ADC's hold and output latch use it, and each
+* corner of a 5 ns edge restarts the time step at 0.5 ns for the whole circuit.
+vclk CLK 0 pulse(0 {vdd} 10u 5n 1u 9.995u 20u)
 * EN through 1 kOhm into its pad capacitance: with only gate capacitance on the pin, the
 * picosecond pole slowed the transient several times over
 ven en_source 0 pwl(0 0 15u 0 15.005u {vdd})
@@ -95,13 +97,21 @@ alatch9 bit9_d clkbar_d null null adc9_d null bench_latch
 .model bench_latch d_dff clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n
 aadc [ adc0_d adc1_d adc2_d adc3_d adc4_d adc5_d adc6_d adc7_d adc8_d adc9_d ]
 + [ ADC0 ADC1 ADC2 ADC3 ADC4 ADC5 ADC6 ADC7 ADC8 ADC9 ] bench_out
-.model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+* The controller reads the code half a period after it changes, so its edges take 1 us, which the
+* step control passes at far larger steps than 2 ns edges.
+.model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=1u t_fall=1u
 
 * A 1 TOhm shunt at every node, because without it the transient stopped with 'timestep too
 * small' at the slow corner while the bandgap started (doc/failures/bench-startup-stall.md).
-.options method=gear reltol=1e-4 rshunt=1e12
+* KLU factors the matrix in half the time of the default solver. This deck runs no .noise, which
+* KLU breaks.
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 save v(adc_case) v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(k6) v(k7) v(k8) v(k9) v(sum0) v(sum1) v(sum2) v(sum3) v(sum4) v(sum5) v(sum6) v(sum7) v(sum8) v(sum9) v(sum10) v(sum11) v(sum12) v(sum13) v(sum14) v(sum15) v(sum16) v(sum17) v(done) v(clip)
+* XSPICE devices make ngspice lower trtol to 1. It is set back to its default of 7, as in the
+* benches without bridges: the held samples moved by less than 0.1 uV in a third fewer iterations.
+* The largest step stays at 1 us, because 2 us moved them by up to 2 uV.
+set xtrtol=7
 tran 1u 6.2m
 set wr_singlescale
 set wr_vecnames

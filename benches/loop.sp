@@ -84,10 +84,16 @@ vd1 D1 0 0
 vd2 D2 0 {vdd}
 
 * references and arrays
+.include fine_static.sp
 xbias VDD 0 EN IREF VBP VBPC IOTA IVCM SUMP SUMN READY ds_bias
 xvcm VDD 0 EN IVCM VCMR ds_vcm
 xmsb VDD 0 VBP VBPC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 SUMP SUMN ds_msb_array
-xfine VDD 0 VBP VBPC F0 F1 F2 F3 F4 F5 SUMP SUMN ds_fine_array
+xfine VDD 0 VBP VBPC E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 E16 E17 E18 E19 E20 E21
++ E22 E23 E24 E25 E26 E27 E28 E29 E30 E31 E32 E33 E34 E35 E36 E37 E38 E39 E40 E41 E42 E43 E44 E45
++ E46 E47 E48 E49 E50 E51 E52 E53 E54 E55 E56 E57 E58 E59 E60 E61 E62 E63 SUMP SUMN ds_fine_array
+xstatic F0 F1 F2 F3 F4 F5 0 E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 E16 E17 E18 E19
++ E20 E21 E22 E23 E24 E25 E26 E27 E28 E29 E30 E31 E32 E33 E34 E35 E36 E37 E38 E39 E40 E41 E42 E43
++ E44 E45 E46 E47 E48 E49 E50 E51 E52 E53 E54 E55 E56 E57 E58 E59 E60 E61 E62 E63 fine_static
 xdither VDD 0 VBP VBPC D0 D1 D2 SUMP SUMN ds_dither_array
 
 * loop breaks: meter, current injection node, series voltage injection
@@ -108,9 +114,12 @@ cloadn OUTN 0 2p
 
 * bandgap loop: a copy of ds_vcm whose amplifier output VGX is joined to the core gates VG
 * through a probe, biased by the 0.5 uA that ds_bias sinks from IVCM, and loaded on VCM by the
-* OTA's CMFB gate and its wire (300 fF)
+* OTA's CMFB gate and its wire (300 fF). It has a supply and an enable of its own, so that the
+* rest can be switched off for its AC runs.
 .include ../build/netlist/ds_vcm_open.spice
-xvcmopen VDD 0 EN IVCM_OPEN VCM_OPEN ds_vcm_open
+vddopen VDD_OPEN 0 {vdd}
+venopen EN_OPEN 0 {vdd}
+xvcmopen VDD_OPEN 0 EN_OPEN IVCM_OPEN VCM_OPEN ds_vcm_open
 ivcmopen IVCM_OPEN 0 0.5u
 cvcmopen VCM_OPEN 0 300f
 vprobe xvcmopen.vg xvcmopen.vgx dc 0 ac 0
@@ -166,7 +175,14 @@ let tcm = h / (1 - h)
 wrdata cm.dat tcm
 
 * bandgap loop, voltage then current injection at the amplifier output
+* The stage's supply and EN are at 0 V for these two runs, so that the operating point is found
+* without the fallback transient. At slow the AC runs after the fallback kept part of its last
+* steps, and the bandgap's margin moved with RANGE (doc/failures/vcm-margin-range.md).
 alter @vcmi[acmag] = 0
+let rail = @vdd[dc]
+set supply = $&rail
+alter vdd dc = 0
+alter ven dc = 0
 alter @vprobe[acmag] = 1
 ac dec 40 10 1g
 let tvv = -v(xvcmopen.vgx) / v(xvcmopen.vg)
@@ -176,6 +192,8 @@ ac dec 40 10 1g
 let tvi = -(1 + i(vprobe)) / i(vprobe)
 let tvcm = (ac4.tvv * tvi - 1) / (ac4.tvv + tvi + 2)
 wrdata vcm.dat tvcm
+alter vdd dc = $supply
+alter ven dc = $supply
 
 * settled state, after every AC run
 tran 0.1u 50u

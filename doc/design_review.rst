@@ -7,8 +7,8 @@ second's are S1 to S5. The first working circuit was then reviewed from its netl
 a few short runs outside the locked corners (D1 to D7), and the revised plan once more (E1 to E5).
 Once the whole specification stood, the stimulus was read again as a design, with runs in copies
 of the project (G1 to G9), and the plan's revision B was reviewed (H1 to H5). G5, G8, G9 and H3
-belong to the fine rotation, which comes after revision B of the stage. No requirement was eased
-for any of them.
+were taken with the fine rotation, after revision B of the stage. No requirement was eased for
+any of them.
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +235,12 @@ for any of them.
      - F4, configuration j started at unit 4j instead of 8j, is invisible to a bench that checks
        SUM with equal unit currents, because the output depends only on how many units are on.
      - Weakens a test
-     - The logic bench checks T, F and D at every cycle against the rule (u - 8j) mod 64 < d_M,
-       and also runs the model with unit 5 10% high and predicts every pair's code and SUM
-       exactly.
-     - logic bench (logic_bench row): 0 failures in 554397 checks on the controller; with the F4
-       patch, 75631 failures, planted fault F4 in the sign-off.
+     - The logic bench checks T, D and, since the fine rotation, every element line E at every
+       cycle against the rules (u - 8j) mod 64 < d_M and e' = (e - 8j) mod 64, and also runs the
+       model with unit 5 10% high and predicts every pair's code and SUM exactly.
+     - logic bench (logic_bench row): 0 failures in 621320 checks on the controller with the
+       rotation (run in build/ on the schematics); with the F4 patch, which now moves the start
+       of both T and E, the bench fails; planted fault F4 in the sign-off.
    * - G1
      - The model's noise never varied. In the Verilator build both seeded generators returned one
        constant draw, because Verilator hands a package task's ``inout`` state to the task as a
@@ -278,6 +279,20 @@ for any of them.
      - model bench (drift_upper_uv and drift_lower_uv printed); ``tests/test_stimulus_model.py``
        checks the drift's variance and correlation time and its variation with the seed; the
        datasheet's test procedure.
+   * - G5
+     - The fine array's bit errors were not averaged: the fine residue of a transition is nearly the
+       same under all 64 pairs, so an error of a fine bit lands in every pair and no rotation of
+       the MSB array removes it.
+     - Misses the stretch row
+     - Every one of the fine divider's 64 elements has its own steering pair, driven by E[63:0].
+       Under configuration j element e serves bit floor(log2(e' + 1)) of the rotated order
+       e' = (e - 8j) mod 64, and e' = 63 is the remainder, low, so over the 8 configurations bits
+       3 to 5 take exactly 1/8, 1/4 and 1/2 of the feed. The search and the sum are unchanged. The
+       drawn array centres every class e mod 8 (ds_fine_array sign-off).
+     - model row, 20 samples at slow on both ranges, and model_inl_error_corners; the logic bench
+       checks E at every trial; ``make fine-rotation`` (the fine INL that the estimate carries
+       falls from 0.046 to 0.103 fine steps in the static order to 0.005 to 0.009 rotated over 5
+       samples, and one element 5% high from 0.025 to 0.005 fine steps).
    * - G6
      - Power was 126 uW against the 90 uW stretch row, 72 uW of it in two class-A output stages
        of 30 uA each.
@@ -303,6 +318,31 @@ for any of them.
        fails a run whose VCM or output common mode ends more than 25 mV from 0.6 V; the startup
        bench started at full supply with EN high at every corner (rows startup_full_supply and
        startup_full_supply_cm); startup and loop at every corner.
+   * - G8
+     - A clean-clone .ci/run took 74 to 79 minutes, most of it six function runs of 23 to 26
+       CPU minutes, and every block drawn later adds an extraction.
+     - CI at risk
+     - The function bench's time is model evaluation at about 3.4 iterations a time point. It now
+       keeps ngspice's own transient tolerance with its bridges present (xtrtol 7), gives the
+       falling clock edge and the bench ADC's code edges 1 us, and uses KLU, with every figure
+       unchanged; the bandgap's AC runs in the loop bench skip the fallback transient. F1 is
+       judged on the startup bench's common-mode row and F2 on the model row without mismatch at
+       every corner, which reruns 3 short runs in place of 6 and 20, and the drawn arrays' own
+       sign-offs run beside the stimulus's (failure note bench-run-time).
+     - the README's CI time from a clean-clone run, bench by bench.
+   * - G9
+     - Two results were unexplained: at slow the bandgap loop's margin differed between the
+       ranges, and the I-to-V bend rose from 0.003 to 0.020 LSB at tt with the extracted array.
+     - Unexplained margin
+     - The margin: at slow every operating point came from ngspice's fallback transient, whose
+       last steps stayed in the AC matrix at the bandgap's high-impedance gate node, and RANGE
+       changed those steps. The bandgap's copy now has its own supply and EN, the stage is held
+       off for its AC runs, and the margin reads 55.7 deg on both ranges at slow (failure note
+       vcm-margin-range). The bend: the dc bench of that time read every code after 5 us, before
+       the stage had settled with the extracted array's loads; held 20 us it read 0.001 LSB, and
+       the settled staircase reads the same bend extracted and as a schematic (failure note
+       iv-bend-extracted).
+     - vcm_phase_margin at every corner on both ranges; iv_nonlinearity at every corner.
    * - H1
      - The 0.1 LSB row on the lower range lies below the floor that 2 pF per side sets, because
        above the loop's crossover each driver is a diode through its Miller capacitor and its noise
@@ -322,6 +362,15 @@ for any of them.
        sized for them, the model's slow term, and the endpoints measured at intervals.
      - stimulus_drift and stimulus_drift_lower at every corner (pending where missed); model bench
        with its slow term.
+   * - H3
+     - The rotation makes every fine bit an exact share of the feed, but the feed, two unit
+       devices, still differs from two mean MSB units, a sawtooth that the budget had dropped.
+     - The stretch row's support
+     - The span line is back in the budget. The rotating feed is the step after this one, and
+       fine_span stays pending with its best figure.
+     - ``make fine-rotation``: over the same 5 samples at slow the rotated estimate reads a mean
+       worst of 0.260 LSB as built and 0.253 LSB with the span made ideal (the fine array as a
+       schematic); the model row.
    * - H4
      - With EN tied high the controller was never cleared, so after a supply ramp it could skip its
        idle wait or raise DONE on a random SUM.

@@ -14,10 +14,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drivers and loads
-# T, D and F each drive the switch pair and inverter of up to four array units (about 40 fF of
-# gate) over some 300 um of wire. SUM, DONE and CLIP go to a receiving gate across the die.
+# T and D each drive the switch pair and inverter of up to four array units (about 40 fF of
+# gate), and E those of one fine element, over some 300 um of wire. SUM, DONE and CLIP go to a
+# receiving gate across the die.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.1 [get_ports {T[*] F[*] D[*]}]
+set_load 0.1 [get_ports {T[*] E[*] D[*]}]
 set_load 0.05 [get_ports {SUM[*] DONE CLIP}]
 
 # Port delays from the tree's mean arrival at the registers
@@ -31,8 +32,8 @@ set_input_delay {*}$outside -min 0.2 [get_ports {ADC_CODE[*]}]
 
 # The array switches must have moved 100 ns after the edge, which leaves the OTA the rest of the
 # period to settle before the ADC samples on the next edge.
-set_output_delay {*}$outside -max [expr {$clk_period - 100.0}] [get_ports {T[*] F[*] D[*]}]
-set_output_delay {*}$outside -min 0.0 [get_ports {T[*] F[*] D[*]}]
+set_output_delay {*}$outside -max [expr {$clk_period - 100.0}] [get_ports {T[*] E[*] D[*]}]
+set_output_delay {*}$outside -min 0.0 [get_ports {T[*] E[*] D[*]}]
 
 # Other domains
 # K, RANGE and QUICK come from the tester's domain and are held through a measurement. A change

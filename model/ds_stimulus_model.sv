@@ -1,7 +1,8 @@
 // Real-number model of the Dryspan stimulus
 // The differential output is the transimpedance stage's measured curve applied to the steered
-// current: I_diff = sum of (2 b - 1) I over the 64 units, the 3 dither groups and the 6 fine bits,
-// minus the fine divider's remainder, which always flows into SUMN. The currents, the two
+// current: I_diff = sum of (2 b - 1) I over the 64 units, the 3 dither groups and the 64 fine
+// elements, less the fine array's unsteered current, which flows into SUMN whatever its controls
+// say (leakage, or an element that switches nothing). The currents, the two
 // curves and the noise come from block simulations and are read at time 0 from the file named by
 // +stimulus. The noise is a fresh Gaussian draw at every change of the code for the band above
 // 32.6 Hz, plus a slow drift in simulated time for the band from 0.03 to 32.6 Hz.
@@ -14,7 +15,7 @@ module ds_stimulus_model (
     input  logic        EN,
     input  logic        RANGE,
     input  logic [63:0] T,
-    input  logic [5:0]  F,
+    input  logic [63:0] E,
     input  logic [2:0]  D,
     output real         VOUT
 );
@@ -25,8 +26,8 @@ module ds_stimulus_model (
 
     real unit_current [0:63];
     real dither_current [0:2];
-    real fine_current [0:5];
-    real remainder_current;
+    real element_current [0:63];
+    real unsteered_current;
     real noise_sigma [0:1];
     real curve_current [0:1][0:CURVE_POINTS-1];
     real curve_voltage [0:1][0:CURVE_POINTS-1];
@@ -94,16 +95,16 @@ module ds_stimulus_model (
         real first, second, third;
         int seen_unit [0:63];
         int seen_dither [0:2];
-        int seen_fine [0:5];
-        int seen_remainder;
+        int seen_element [0:63];
+        int seen_unsteered;
         int seen_noise [0:1];
         int seen_drift [0:1][0:DRIFT_BANDS-1];
         int curve;
 
-        seen_remainder = 0;
+        seen_unsteered = 0;
         foreach (seen_unit[u]) seen_unit[u] = 0;
         foreach (seen_dither[g]) seen_dither[g] = 0;
-        foreach (seen_fine[b]) seen_fine[b] = 0;
+        foreach (seen_element[e]) seen_element[e] = 0;
         seen_noise[0] = 0;
         seen_noise[1] = 0;
         for (int r = 0; r < 2; r++)
@@ -155,9 +156,9 @@ module ds_stimulus_model (
             end
 
             if (values != 1) $fatal(1, "ds_stimulus_model: %s: '%s' needs exactly one value", path, name);
-            if (name == "remainder") begin
-                remainder_current = first;
-                seen_remainder++;
+            if (name == "fine_unsteered") begin
+                unsteered_current = first;
+                seen_unsteered++;
             end else if (name == "noise_upper" || name == "noise_lower") begin
                 index = (name == "noise_upper") ? 1 : 0;
                 if (!(first >= 0.0)) $fatal(1, "ds_stimulus_model: %s: %s %g", path, name, first);
@@ -171,10 +172,10 @@ module ds_stimulus_model (
                 index = indexed(name, "dither", 3);
                 dither_current[index] = first;
                 seen_dither[index]++;
-            end else if (indexed(name, "fine", 6) >= 0) begin
-                index = indexed(name, "fine", 6);
-                fine_current[index] = first;
-                seen_fine[index]++;
+            end else if (indexed(name, "element", 64) >= 0) begin
+                index = indexed(name, "element", 64);
+                element_current[index] = first;
+                seen_element[index]++;
             end else begin
                 $fatal(1, "ds_stimulus_model: %s: unknown name '%s'", path, name);
             end
@@ -185,9 +186,11 @@ module ds_stimulus_model (
             if (seen_unit[u] != 1) $fatal(1, "ds_stimulus_model: %s: unit%0d given %0d times", path, u, seen_unit[u]);
         foreach (seen_dither[g])
             if (seen_dither[g] != 1) $fatal(1, "ds_stimulus_model: %s: dither%0d given %0d times", path, g, seen_dither[g]);
-        foreach (seen_fine[b])
-            if (seen_fine[b] != 1) $fatal(1, "ds_stimulus_model: %s: fine%0d given %0d times", path, b, seen_fine[b]);
-        if (seen_remainder != 1) $fatal(1, "ds_stimulus_model: %s: remainder given %0d times", path, seen_remainder);
+        foreach (seen_element[e])
+            if (seen_element[e] != 1)
+                $fatal(1, "ds_stimulus_model: %s: element%0d given %0d times", path, e, seen_element[e]);
+        if (seen_unsteered != 1)
+            $fatal(1, "ds_stimulus_model: %s: fine_unsteered given %0d times", path, seen_unsteered);
         if (seen_noise[0] != 1 || seen_noise[1] != 1)
             $fatal(1, "ds_stimulus_model: %s: noise_upper and noise_lower must each be given once", path);
         for (int r = 0; r < 2; r++)
@@ -200,13 +203,13 @@ module ds_stimulus_model (
     endtask
 
     // Steered current, SUMP minus SUMN
-    function automatic real differential_current(input logic [63:0] therm, input logic [5:0] fine,
+    function automatic real differential_current(input logic [63:0] therm, input logic [63:0] elements,
                                                  input logic [2:0] dither);
         real total;
-        total = -remainder_current;
+        total = -unsteered_current;
         for (int u = 0; u < 64; u++) total += therm[u] ? unit_current[u] : -unit_current[u];
         for (int g = 0; g < 3; g++) total += dither[g] ? dither_current[g] : -dither_current[g];
-        for (int b = 0; b < 6; b++) total += fine[b] ? fine_current[b] : -fine_current[b];
+        for (int e = 0; e < 64; e++) total += elements[e] ? element_current[e] : -element_current[e];
         return total;
     endfunction
 
@@ -282,12 +285,12 @@ module ds_stimulus_model (
         loaded = 1'b1;
     end
 
-    always @(EN or RANGE or T or F or D or loaded) begin
+    always @(EN or RANGE or T or E or D or loaded) begin
         int curve;
         if (!loaded || EN !== 1'b1) VOUT = 0.0;
         else begin
             curve = RANGE ? 1 : 0;
-            VOUT = transfer(curve, differential_current(T, F, D));
+            VOUT = transfer(curve, differential_current(T, E, D));
             if (!quiet && noise_sigma[curve] > 0.0) VOUT += noise_sigma[curve] * noise_draw();
             if (drifting) VOUT += drift(curve);
         end

@@ -16,7 +16,7 @@ module tb_model;
     logic [9:0] k = 10'd1;
     logic [9:0] adc_code;
     logic [63:0] t;
-    logic [5:0] f;
+    logic [63:0] e;
     logic [2:0] d;
     logic [17:0] sum;
     logic done, clip;
@@ -24,9 +24,9 @@ module tb_model;
 
     ds_controller #(.ADC_LATENCY(ADC_LATENCY)) controller (
         .CLK(clk), .EN(en), .READY(1'b1), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
-        .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
+        .T(t), .E(e), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
-    ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .F(f), .D(d), .VOUT(vout));
+    ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .E(e), .D(d), .VOUT(vout));
     ds_adc_model #(.LATENCY(ADC_LATENCY)) adc (.CLK(clk), .RANGE(range_pin), .VIN(vout), .CODE(adc_code));
 
     always #(PERIOD / 2) clk = ~clk;

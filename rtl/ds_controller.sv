@@ -1,11 +1,11 @@
 // Dryspan search controller.
-// For a preset code k the controller binary-searches, under each DDEM configuration j and
-// dither level i, the array code d = 32 d_M + d_L that sits just below the ADC transition T_k,
-// and adds the codes of all pairs into SUM. Each trial is applied on a rising edge, sampled by
-// the ADC on the next one and judged ADC_LATENCY cycles later, so a step takes 1 + ADC_LATENCY
-// cycles. EN low or READY low (the power-on reset of the bias) resets everything at once; K, RANGE
-// and QUICK are captured at the start, and DONE is only asserted while they still equal the
-// captured values.
+// For a preset code k the controller binary-searches, under each DDEM configuration j and dither
+// level i, the array code d = 32 d_M + d_L just below the ADC transition T_k, and adds the codes of
+// all pairs into SUM. A trial is applied on a rising edge, sampled by the ADC on the next one and
+// judged ADC_LATENCY cycles later. Configuration j rotates both the thermometer and the fine array's
+// 64 elements by 8j places, and in the static order place p serves fine bit floor(log2(p + 1)) while
+// place 63 stays in SUMN. EN or READY low resets everything at once, and DONE is asserted only while
+// K, RANGE and QUICK still equal the values captured at the start.
 
 `timescale 1ns / 1ps
 
@@ -22,7 +22,7 @@ module ds_controller #(
     input  logic [9:0]  K,
     input  logic [9:0]  ADC_CODE,
     output logic [63:0] T,
-    output logic [5:0]  F,
+    output logic [63:0] E,
     output logic [2:0]  D,
     output logic [17:0] SUM,
     output logic        DONE,
@@ -39,13 +39,41 @@ module ds_controller #(
 
     typedef enum logic [1:0] {IDLE, MSB, FINE, FINISHED} state_t;
 
+    // First unit and first fine element of configuration j
+    function automatic logic [5:0] config_start(input logic [2:0] config_index);
+        return 6'(8 * config_index);
+    endfunction
+
     // Thermometer code of configuration j: unit u is on when (u - 8j) mod 64 < code
     function automatic logic [63:0] thermometer(input logic [6:0] code, input logic [2:0] config_index);
         logic [63:0] bits;
         logic [5:0] offset;
         for (int unit = 0; unit < 64; unit++) begin
-            offset = 6'(unit - 8 * config_index);
+            offset = 6'(unit) - config_start(config_index);
             bits[unit] = ({1'b0, offset} < code);
+        end
+        return bits;
+    endfunction
+
+    // Fine bit served by place p of the static order: bit 0 {0}, bit 1 {1, 2}, ... bit 5 {31..62}
+    function automatic logic [2:0] fine_bit(input int place);
+        if (place >= 31) return 3'd5;
+        if (place >= 15) return 3'd4;
+        if (place >= 7) return 3'd3;
+        if (place >= 3) return 3'd2;
+        if (place >= 1) return 3'd1;
+        return 3'd0;
+    endfunction
+
+    // Fine element controls of configuration j; place 63 is the remainder and stays low
+    function automatic logic [63:0] fine_elements(input logic [5:0] code, input logic [2:0] config_index);
+        logic [63:0] order, bits;
+        logic [5:0] place;
+        for (int p = 0; p < 63; p++) order[p] = code[fine_bit(p)];
+        order[63] = 1'b0;
+        for (int element = 0; element < 64; element++) begin
+            place = 6'(element) - config_start(config_index);
+            bits[element] = order[place];
         end
         return bits;
     endfunction
@@ -131,7 +159,7 @@ module ds_controller #(
             done_flag <= 1'b0;
             clip_flag <= 1'b0;
             T <= thermometer({1'b0, PARK_MSB}, 3'd0);
-            F <= PARK_FINE;
+            E <= fine_elements(PARK_FINE, 3'd0);
             D <= PARK_DITHER;
         end else if (restart || (state == IDLE && idle_count == IDLE_BITS'(IDLE_CYCLES - 1))) begin
             // Capture and first trial: MSB bit 5, fine code 16
@@ -149,7 +177,7 @@ module ds_controller #(
             trial_msb <= 6'd32;
             trial_fine <= 6'd16;
             T <= thermometer(7'd32, 3'd0);
-            F <= 6'd16;
+            E <= fine_elements(6'd16, 3'd0);
             D <= 3'd0;
             state <= MSB;
         end else if (state == IDLE) begin
@@ -169,7 +197,7 @@ module ds_controller #(
                 trial_msb <= kept_msb;
                 T <= thermometer({1'b0, kept_msb}, config_index);
                 trial_fine <= 6'd32;
-                F <= 6'd32;
+                E <= fine_elements(6'd32, config_index);
                 bit_index <= 3'd5;
                 state <= FINE;
             end
@@ -178,7 +206,7 @@ module ds_controller #(
             if (bit_index != 0) begin
                 fine_code <= kept_fine;
                 trial_fine <= kept_fine | (6'd1 << (bit_index - 3'd1));
-                F <= kept_fine | (6'd1 << (bit_index - 3'd1));
+                E <= fine_elements(kept_fine | (6'd1 << (bit_index - 3'd1)), config_index);
                 bit_index <= bit_index - 3'd1;
             end else begin
                 // Pair done: add d = 32 d_M + d_L, note a search that hit an end of its range
@@ -192,7 +220,7 @@ module ds_controller #(
                     trial_msb <= PARK_MSB;
                     trial_fine <= PARK_FINE;
                     T <= thermometer({1'b0, PARK_MSB}, 3'd0);
-                    F <= PARK_FINE;
+                    E <= fine_elements(PARK_FINE, 3'd0);
                     D <= PARK_DITHER;
                     state <= FINISHED;
                 end else begin
@@ -201,7 +229,7 @@ module ds_controller #(
                     trial_msb <= 6'd32;
                     trial_fine <= 6'd16;
                     T <= thermometer(7'd32, next_config);
-                    F <= 6'd16;
+                    E <= fine_elements(6'd16, next_config);
                     D <= next_dither;
                     state <= MSB;
                 end

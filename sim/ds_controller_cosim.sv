@@ -8,11 +8,12 @@ module ds_controller_cosim (
     input  logic [31:0] pins_in,
     output logic [31:0] units_high,
     output logic [31:0] units_low,
+    output logic [31:0] elements_high,
+    output logic [31:0] elements_low,
     output logic [31:0] codes
 );
 
-    logic [63:0] t;
-    logic [5:0] f;
+    logic [63:0] t, e;
     logic [2:0] d;
     logic [17:0] sum;
     logic done, clip;
@@ -21,11 +22,13 @@ module ds_controller_cosim (
     ds_controller controller (
         .CLK(pins_in[23]), .EN(pins_in[22]), .READY(pins_in[24]), .RANGE(pins_in[21]),
         .QUICK(pins_in[20]), .K(pins_in[19:10]), .ADC_CODE(pins_in[9:0]),
-        .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
+        .T(t), .E(e), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 
     assign units_high = t[63:32];
     assign units_low = t[31:0];
-    assign codes = {3'b000, f, d, sum, done, clip};
+    assign elements_high = e[63:32];
+    assign elements_low = e[31:0];
+    assign codes = {9'b0, d, sum, done, clip};
 
 endmodule

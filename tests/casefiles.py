@@ -1,6 +1,7 @@
 """Temporary text files for the tests, removed when the test ends."""
 
 import os
+import shutil
 import tempfile
 
 
@@ -10,3 +11,9 @@ def write_text(test, text, suffix=".txt"):
     handle.close()
     test.addCleanup(os.unlink, handle.name)
     return handle.name
+
+
+def make_folder(test):
+    folder = tempfile.mkdtemp()
+    test.addCleanup(shutil.rmtree, folder, True)
+    return folder

@@ -127,6 +127,21 @@ class AgreeTest(unittest.TestCase):
             self.assertAlmostEqual(values["carry_error_steps"], shift, places=6)
             self.assertAlmostEqual(values["fine_span_error_pct"], 100 * shift / 63, places=6)
 
+    def test_model_gets_the_static_fine_order(self):
+        seen = []
+        original = agree.model.evaluate_codes
+        agree.model.evaluate_codes = lambda parameters, codes, folder: seen.extend(codes) or [0.0] * len(codes)
+        try:
+            agree.model_outputs("/nonexistent", "parameters.txt")
+        finally:
+            agree.model.evaluate_codes = original
+        self.assertEqual(len(seen), 40)
+        # code 3 of the table: MSB 13 under configuration 3, fine 58
+        upper, therm, elements, dither = seen[3]
+        self.assertEqual((upper, bin(therm).count("1"), dither), (1, 13, 3))
+        self.assertEqual(elements, agree.model.fine_elements(58, 0))
+        self.assertNotEqual(elements, agree.model.fine_elements(58, 3))
+
     def test_falling_fine_span_fails(self):
         with self.assertRaises(agree.AgreeError):
             agree.figures(outputs(), outputs(fine_scale=-1.0))

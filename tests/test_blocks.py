@@ -7,14 +7,14 @@ from dsmeas import blocks
 import casefiles
 
 
-def sweep_data(units, dither, fine, remainder, leak=1e-12):
+def sweep_data(units, dither, elements, unsteered, leak=1e-12):
     """Ammeter currents of the arrays deck: the first point with every control low, then each
     control high alone, in the order of blocks.array_controls()."""
     controls = blocks.array_controls()
     value = {**{f"t{u}": units[u] for u in range(64)}, **{f"d{g}": dither[g] for g in range(3)},
-             **{f"f{b}": fine[b] for b in range(6)}}
+             **{f"e{e}": elements[e] for e in range(64)}}
     data = {"v-sweep": np.arange(len(controls) + 1, dtype=float)}
-    for name, prefix, extra in (("msb", "t", 0.0), ("dither", "d", 0.0), ("fine", "f", remainder)):
+    for name, prefix, extra in (("msb", "t", 0.0), ("dither", "d", 0.0), ("fine", "e", unsteered)):
         total = sum(current for control, current in value.items() if control[0] == prefix) + extra
         high = np.array([0.0] + [value[c] if c[0] == prefix else 0.0 for c in controls])
         data[f"i(v{name}p)"] = leak + high
@@ -26,29 +26,57 @@ class ArrayCurrentTest(unittest.TestCase):
     def setUp(self):
         self.units = 250e-9 * (1 + 0.004 * np.sin(np.arange(64)))
         self.dither = np.array([251e-9, 499e-9, 1003e-9])
-        self.fine = 7.8e-9 * 2.0 ** np.arange(6)
-        self.remainder = 7.7e-9
+        self.elements = 7.8e-9 * (1 + 0.01 * np.cos(np.arange(64)))
+        self.unsteered = 0.02e-9
+
+    def currents(self, elements=None, unsteered=None):
+        return blocks.array_currents(sweep_data(self.units, self.dither, self.elements if elements is None else elements,
+                                                self.unsteered if unsteered is None else unsteered))
 
     def test_known_currents(self):
-        found = blocks.array_currents(sweep_data(self.units, self.dither, self.fine, self.remainder))
+        found = self.currents()
         np.testing.assert_allclose(found["units"], self.units, rtol=1e-6)
         np.testing.assert_allclose(found["dither"], self.dither, rtol=1e-6)
-        np.testing.assert_allclose(found["fine"], self.fine, rtol=1e-6)
-        self.assertAlmostEqual(found["remainder"], self.remainder, delta=1e-12)
-        total = self.units.sum() + self.dither.sum() + self.fine.sum() + self.remainder
+        np.testing.assert_allclose(found["elements"], self.elements, rtol=1e-5)
+        self.assertAlmostEqual(found["unsteered"], self.unsteered, delta=1e-12)
+        total = self.units.sum() + self.dither.sum() + self.elements.sum() + self.unsteered
         self.assertAlmostEqual(found["total"], total, delta=1e-11)
 
     def test_swapped_sides_fail(self):
-        data = sweep_data(self.units, self.dither, self.fine, self.remainder)
+        data = sweep_data(self.units, self.dither, self.elements, self.unsteered)
         data["i(vmsbp)"], data["i(vmsbn)"] = data["i(vmsbn)"], data["i(vmsbp)"]
         with self.assertRaises(blocks.BlockError):
             blocks.array_currents(data)
-
-    def test_half_fine_bit_fails(self):
-        fine = self.fine.copy()
-        fine[5] /= 2
+        data = sweep_data(self.units, self.dither, self.elements, self.unsteered)
+        data["i(vfinep)"], data["i(vfinen)"] = data["i(vfinen)"], data["i(vfinep)"]
         with self.assertRaises(blocks.BlockError):
-            blocks.array_currents(sweep_data(self.units, self.dither, fine, self.remainder))
+            blocks.array_currents(data)
+
+    def test_element_twice_its_size_fails(self):
+        elements = self.elements.copy()
+        elements[40] *= 2
+        with self.assertRaises(blocks.BlockError):
+            self.currents(elements)
+
+    def test_element_wired_to_sumn_reaches_the_model(self):
+        # eight elements that steer nothing: their current stays in SUMN as the unsteered part
+        elements = self.elements.copy()
+        elements[31:39] = 0.0
+        found = self.currents(elements, self.unsteered + self.elements[31:39].sum())
+        np.testing.assert_allclose(found["elements"][31:39], 0.0, atol=1e-15)
+        self.assertAlmostEqual(found["unsteered"], self.unsteered + self.elements[31:39].sum(), delta=1e-12)
+
+    def test_fine_array_far_off_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            self.currents(self.elements * 0.6)
+        with self.assertRaises(blocks.BlockError):
+            self.currents(unsteered=600e-9)
+        with self.assertRaises(blocks.BlockError):
+            self.currents(unsteered=-10e-9)
+
+    def test_readings_a_nanoampere_over_the_total_pass(self):
+        found = self.currents(unsteered=-1.2e-9)
+        self.assertAlmostEqual(found["unsteered"], -1.2e-9, delta=1e-12)
 
 
 class SweepFileTest(unittest.TestCase):
@@ -122,6 +150,45 @@ class TransferTest(unittest.TestCase):
         points = list(zip(words[0::2], words[1::2]))
         for stair, current in enumerate(list(blocks.STAIR_CURRENTS) + [0.0]):
             self.assertAlmostEqual([value for where, value in points if where <= stair][-1], current / 2, delta=1e-15)
+
+
+class TransferStartTest(unittest.TestCase):
+    """The ramp start is tried only after the full-supply start fails in ngspice, and a run fails
+    when both do."""
+
+    def run_starts(self, outcomes):
+        folder = casefiles.make_folder(self)
+        decks = []
+
+        def fake_ngspice(deck, where, outputs):
+            with open(deck) as handle:
+                decks.append(handle.read())
+            outcome = outcomes[len(decks) - 1]
+            if outcome:
+                raise blocks.BlockError(outcome)
+
+        original = blocks.ngspice
+        blocks.ngspice = fake_ngspice
+        try:
+            with self.assertRaises(blocks.BlockError) as caught:
+                blocks.simulate_transfer(folder, "header.spice", "cells.spice", 1, 8.8e-6)
+        finally:
+            blocks.ngspice = original
+        return decks, str(caught.exception)
+
+    def test_ramp_follows_a_failed_full_start(self):
+        decks, message = self.run_starts(["no operating point", "stalled at 32 us"])
+        self.assertEqual(len(decks), 2)
+        self.assertIn("vdd vdd 0 {vdd}\n", decks[0])
+        self.assertIn("icmp 0 sump 8.8e-06\n", decks[0])
+        self.assertIn("vdd vdd 0 pwl(0 0 10u {vdd})", decks[1])
+        self.assertIn("full start: no operating point", message)
+        self.assertIn("ramp start: stalled at 32 us", message)
+
+    def test_full_start_that_runs_is_not_repeated(self):
+        decks, message = self.run_starts([None])
+        self.assertEqual(len(decks), 1)
+        self.assertIn("transfer.dat", message)
 
 
 class LogTest(unittest.TestCase):
@@ -258,12 +325,15 @@ class NoiseDeckTest(unittest.TestCase):
 class ParameterTextTest(unittest.TestCase):
     def test_noise_and_drift_lines(self):
         currents = {"units": np.full(64, 250e-9), "dither": np.array([250e-9, 500e-9, 1e-6]),
-                    "fine": 7.8e-9 * 2.0 ** np.arange(6), "remainder": 7.8e-9}
+                    "elements": np.full(64, 7.8e-9), "unsteered": 0.0}
         curves = {upper: blocks.STAIR_CURRENTS * 22e3 for upper in (1, 0)}
         frequency = noise_grid()
         noise = {1: blocks.stimulus_noise(frequency, np.full(frequency.size, 1e-6)),
                  0: blocks.stimulus_noise(frequency, np.full(frequency.size, 2e-6))}
         lines = blocks.parameter_text(currents, curves, noise, "tt").splitlines()
+        names = [line.split()[0] for line in lines if not line.startswith("#")]
+        self.assertEqual([name for name in names if name.startswith("element")], [f"element{e}" for e in range(64)])
+        self.assertEqual(names.count("fine_unsteered"), 1)
         fields = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("noise_")}
         self.assertAlmostEqual(float(fields["noise_upper"][0]) / (1e-6 * np.sqrt(1e9 - blocks.NOISE_LOW)), 1.0, delta=1e-6)
         self.assertAlmostEqual(float(fields["noise_lower"][0]) / (2e-6 * np.sqrt(1e9 - blocks.NOISE_LOW)), 1.0, delta=1e-6)

@@ -141,5 +141,54 @@ class ResetTest(unittest.TestCase):
             self.assertIn("4 * config_index", handle.read())
 
 
+def edited_copy(folder, old, new):
+    """The controller copied into folder with one exact piece of text replaced."""
+    with open(os.path.join(ROOT, logic.CONTROLLER)) as handle:
+        text = handle.read()
+    if text.count(old) != 1:
+        raise AssertionError(f"{old!r} occurs {text.count(old)} times in the controller")
+    path = os.path.join(folder, "ds_controller.sv")
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new))
+    return path
+
+
+class FineRotationTest(unittest.TestCase):
+    """The logic bench's first quick measurement against controllers whose E breaks the rule."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_controller_passes(self):
+        checks, failures = logic.first_measurement(os.path.join(ROOT, logic.CONTROLLER), self.folder.name)
+        self.assertGreater(checks, 300)
+        self.assertEqual(failures, 0)
+
+    def test_fine_order_never_rotated(self):
+        rtl = edited_copy(self.folder.name, "place = 6'(element) - config_start(config_index);",
+                          "place = 6'(element);")
+        _, failures = logic.first_measurement(rtl, self.folder.name)
+        self.assertGreater(failures, 0)
+
+    def test_wrong_bit_map(self):
+        # place 31 moved from bit 5 to bit 4, so bit 5 has 31 elements and bit 4 has 17
+        rtl = edited_copy(self.folder.name, "if (place >= 31) return 3'd5;", "if (place >= 32) return 3'd5;")
+        _, failures = logic.first_measurement(rtl, self.folder.name)
+        self.assertGreater(failures, 0)
+
+    def test_remainder_steered(self):
+        rtl = edited_copy(self.folder.name, "order[63] = 1'b0;", "order[63] = code[5];")
+        _, failures = logic.first_measurement(rtl, self.folder.name)
+        self.assertGreater(failures, 0)
+
+    def test_configuration_start_fault(self):
+        rtl = patched_copy(os.path.join(self.folder.name, "copy"), CONFIG_FAULT)
+        _, failures = logic.first_measurement(rtl, self.folder.name)
+        self.assertGreater(failures, 0)
+
+
 if __name__ == "__main__":
     unittest.main()

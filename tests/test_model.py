@@ -46,6 +46,36 @@ class EstimateTest(unittest.TestCase):
             model.estimate_inl(reversed_sums)
 
 
+class FineElementTest(unittest.TestCase):
+    def test_bit_of_each_place(self):
+        expected = [0] + [1] * 2 + [2] * 4 + [3] * 8 + [4] * 16 + [5] * 32
+        self.assertEqual([model.fine_bit(place) for place in range(63)], expected[:63])
+        self.assertIsNone(model.fine_bit(63))
+        with self.assertRaises(model.ModelError):
+            model.fine_bit(64)
+
+    def test_static_order(self):
+        self.assertEqual(model.fine_elements(1), 1)
+        self.assertEqual(model.fine_elements(2), 0b110)
+        self.assertEqual(model.fine_elements(32), ((1 << 32) - 1) << 31)
+        self.assertEqual(model.fine_elements(63), (1 << 63) - 1)
+
+    def test_rotation_moves_every_place_by_8j(self):
+        self.assertEqual(model.fine_elements(1, 1), 1 << 8)
+        self.assertEqual(model.fine_elements(63, 7), ((1 << 64) - 1) ^ (1 << 55))
+        for configuration in range(8):
+            for code in (1, 17, 32, 63):
+                mask = model.fine_elements(code, configuration)
+                self.assertEqual(bin(mask).count("1"), code)
+                shift = 8 * configuration
+                self.assertEqual(((mask >> shift) | (mask << (64 - shift))) & ((1 << 64) - 1), model.fine_elements(code))
+
+    def test_out_of_range(self):
+        for code, configuration in ((64, 0), (-1, 0), (5, 8)):
+            with self.assertRaises(model.ModelError):
+                model.fine_elements(code, configuration)
+
+
 class TruthTest(unittest.TestCase):
     def test_gain_error_is_no_inl(self):
         self.assertAlmostEqual(model.true_inl([(0, 0.0), (1023, 2.0)])[700], 0.0, places=9)
@@ -148,6 +178,94 @@ class RecordTest(unittest.TestCase):
         self.assertIn("is 0.325 LSB.", text)
         self.assertIn("39.1 uV rms (0.080 LSB) of drift on the upper range", text)
         self.assertIn("29.3 uV rms (0.120 LSB) of drift on the lower range", text)
+
+
+class FineRotationRecordTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        with open(IDEAL) as handle:
+            self.lines = handle.read().splitlines()
+
+    def parameters(self, edit):
+        return casefiles.write_text(self, "\n".join(edit(line) for line in self.lines) + "\n")
+
+    def read(self, path):
+        return model.read_elements(path)
+
+    def test_ideal_span_known_answer(self):
+        # every element 1% low and 0.01 nA unsteered: the span is scaled to exactly two units
+        path = self.parameters(lambda line: line.replace("7.8125e-09", "7.734375e-09")
+                               .replace("fine_unsteered 0", "fine_unsteered 1e-11"))
+        self.assertAlmostEqual(model.fine_span_pct(path), 100 * (64 * 7.734375e-9 + 1e-11) / 500e-9 - 100, places=9)
+        ideal = model.edited_elements(path, os.path.join(self.folder.name, "span.txt"), scale="span")
+        elements, unsteered, unit = self.read(ideal)
+        self.assertAlmostEqual(sum(elements.values()) + unsteered, 2 * unit, delta=1e-17)
+        self.assertAlmostEqual(elements[7] / elements[8], 1.0, places=9)
+        self.assertAlmostEqual(model.fine_span_pct(ideal), 0.0, places=6)
+
+    def test_one_element_high(self):
+        high = model.edited_elements(IDEAL, os.path.join(self.folder.name, "high.txt"), element=40, factor=1.05)
+        elements, unsteered, _ = self.read(high)
+        self.assertAlmostEqual(elements[40], 1.05 * 7.8125e-9, delta=1e-18)
+        self.assertEqual([value for index, value in elements.items() if index != 40], [7.8125e-09] * 63)
+        self.assertEqual(unsteered, 0.0)
+
+    def test_fine_inl_known_answer(self):
+        self.assertLess(max(model.fine_inl_steps(IDEAL).values()), 1e-9)
+        # element 0 is bit 0 in the static order: 10% high, code 1 reads 1.1 elements against a
+        # line of 63.1 / 63 a code
+        high = model.edited_elements(IDEAL, os.path.join(self.folder.name, "high.txt"), element=0, factor=1.1)
+        inl = model.fine_inl_steps(high)
+        step = 63.1 / 63
+        self.assertAlmostEqual(inl["static"], (1.1 - step) / step, places=9)
+        self.assertLess(inl["rotated"], inl["static"] / 4)
+        self.assertLess(inl["quick"], inl["static"])
+
+    def test_missing_or_garbled_elements_fail(self):
+        for edit in (lambda line: "" if line.startswith("element63 ") else line,
+                     lambda line: line + "\nelement3 7.8e-9" if line.startswith("element3 ") else line,
+                     lambda line: line.replace("element9 7.8125e-09", "element9 x"),
+                     lambda line: "" if line.startswith("fine_unsteered") else line,
+                     lambda line: line.replace("element12 ", "element_12 ")):
+            with self.assertRaises(model.ModelError):
+                self.read(self.parameters(edit))
+
+    def test_static_copy_keeps_the_order(self):
+        path = model.static_controller(self.folder.name)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertNotIn(model.STATIC_FROM, text)
+        self.assertEqual(text.count(model.STATIC_TO), 1)
+
+    def test_sample_folders(self):
+        run = self.folder.name
+        for sample in (2, 10):
+            os.makedirs(os.path.join(run, f"slow_sample_{sample}", "blocks"))
+            open(os.path.join(run, f"slow_sample_{sample}", "blocks", "stimulus.txt"), "w").close()
+        os.makedirs(os.path.join(run, "fine_rotation"))
+        self.assertEqual(list(model.sample_folders(run)), [2, 10])
+        os.makedirs(os.path.join(run, "slow_sample_3"))
+        with self.assertRaises(model.ModelError):
+            model.sample_folders(run)
+        with self.assertRaises(model.ModelError):
+            model.sample_folders(os.path.join(run, "none"))
+
+    def test_record(self):
+        inl = {"static": 0.067, "rotated": 0.0069, "quick": 0.0156}
+        rows = [{"sample": 1, "span_pct": -0.12, "rotated_built": {1: 0.2, 0: -0.25}, "static_built": {1: 0.3, 0: 0.28},
+                 "rotated_span_ideal": {1: 0.19, 0: 0.2}, "static_span_ideal": {1: -0.31, 0: 0.1}, "inl": inl},
+                {"sample": 2, "span_pct": 0.05, "rotated_built": {1: 0.1, 0: 0.15}, "static_built": {1: -0.4, 0: 0.2},
+                 "rotated_span_ideal": {1: 0.11, 0: -0.12}, "static_span_ideal": {1: 0.2, 0: 0.3}, "inl": inl}]
+        single = {"inl": inl, "rotated_ideal": {1: 0.01, 0: -0.02}, "static_ideal": {1: 0.01, 0: -0.02},
+                  "rotated_high": {1: 0.015, 0: -0.02}, "static_high": {1: 0.05, 0: -0.03}}
+        text = model.fine_rotation_record(rows, single, "`make fine-rotation`", 4)
+        self.assertIn("| 1 | -0.120 | -0.250 | +0.300 | +0.200 | -0.310 |", text)
+        self.assertIn("| mean of size | | 0.200 | 0.350 | 0.160 | 0.305 |", text)
+        self.assertIn("| lower | -0.250 | +0.280 | +0.200 | +0.300 |", text)
+        self.assertIn("| upper | +0.200 | -0.400 | +0.190 | -0.310 |", text)
+        self.assertIn("| 2 | 0.067 | 0.007 | 0.016 |", text)
+        self.assertIn("| element 40 5% high | -0.020 | +0.050 |", text)
 
 
 class ImageTest(unittest.TestCase):

@@ -13,6 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.08
 PERIOD = 20e-6
 STEP = 0.05e-6
+# first dither line among the code lines, after 64 units and 64 fine elements
+DITHER = 128
 
 
 def first_order(time, start, tau, initial, final):
@@ -58,8 +60,7 @@ class RampTest(unittest.TestCase):
         codes[time >= self.parked_from] = ramp.PARKED * VDD
         for number, moment in enumerate(self.trials):
             trial = ramp.PARKED.copy()
-            trial[64 + 6:] = [number % 2, 0, 0]
-            trial[64 + 6 + 2] = False
+            trial[DITHER:] = [number % 2, 0, 0]
             codes[time >= moment] = trial * VDD
         names = ["time", ramp.SUPPLY, ramp.CLOCK, ramp.READY, "v(xdut.xstimulus.vbp)", "v(xdut.xstimulus.vbpc)",
                  "v(xdut.xstimulus.vcm)", "v(outp)", "v(outn)"] + ramp.CODE_LINES
@@ -117,8 +118,8 @@ class RampTest(unittest.TestCase):
     def test_lines_switching_a_sample_apart_are_one_trial(self):
         names, data = self.columns()
         index = np.searchsorted(self.time, 70e-6)
-        data[index, 1 + 8 + 64 + 6] = VDD
-        data[index + 1:index + 5, 1 + 8 + 64 + 6] = VDD
+        data[index, 1 + 8 + DITHER] = VDD
+        data[index + 1:index + 5, 1 + 8 + DITHER] = VDD
         data[index + 1:index + 5, 1 + 8 + 63] = VDD
         self.write(names, data)
         self.assertEqual(ramp.measure(self.path)["early_trials"], 1)

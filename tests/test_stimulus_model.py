@@ -49,15 +49,19 @@ def deviations(path):
 def correlation(values, lag):
     return float(np.mean(values[:-lag] * values[lag:]) / np.mean(values * values))
 
-# range, T, F, D and the ideal V_diff: 21.875 kOhm (upper) or 10.9375 kOhm (lower) times I_diff
+# range, T, fine code F, configuration j, D and the ideal V_diff: 21.875 kOhm (upper) or 10.9375 kOhm
+# (lower) times I_diff
 CODES = [
-    (1, "00000000ffffffff", 16, 4, 0.0),
-    (1, "0000000000000000", 0, 0, -73 * 250e-9 * 21.875e3),
-    (1, "ffffffffffffffff", 63, 7, (73 - 2 / 32) * 250e-9 * 21.875e3),
-    (0, "ffffffffffffffff", 63, 7, (73 - 2 / 32) * 250e-9 * 10.9375e3),
-    (1, "00000000ffffffff", 17, 4, 2 * 7.8125e-9 * 21.875e3),
-    (1, "00000001ffffffff", 0, 4, 250e-9 * 21.875e3),
-    (1, "80000000ffffffff", 16, 5, 4 * 250e-9 * 21.875e3),
+    (1, "00000000ffffffff", 16, 0, 4, 0.0),
+    (1, "0000000000000000", 0, 0, 0, -73 * 250e-9 * 21.875e3),
+    (1, "ffffffffffffffff", 63, 0, 7, (73 - 2 / 32) * 250e-9 * 21.875e3),
+    (0, "ffffffffffffffff", 63, 0, 7, (73 - 2 / 32) * 250e-9 * 10.9375e3),
+    (1, "00000000ffffffff", 17, 0, 4, 2 * 7.8125e-9 * 21.875e3),
+    (1, "00000001ffffffff", 0, 0, 4, 250e-9 * 21.875e3),
+    (1, "80000000ffffffff", 16, 0, 5, 4 * 250e-9 * 21.875e3),
+    (1, "00000000ffffffff", 17, 3, 4, 2 * 7.8125e-9 * 21.875e3),
+    (1, "ffffffffffffffff", 63, 5, 7, (73 - 2 / 32) * 250e-9 * 21.875e3),
+    (0, "00000000ffffffff", 1, 2, 4, -30 * 7.8125e-9 * 10.9375e3),
 ]
 
 
@@ -70,7 +74,7 @@ class StimulusModelTest(unittest.TestCase):
                        capture_output=True)
         self.codes = os.path.join(self.folder, "codes.txt")
         with open(self.codes, "w") as handle:
-            handle.write("".join(f"{r} {t} {f} {d}\n" for r, t, f, d, _ in CODES))
+            handle.write("".join(f"{r} {t} {model.fine_elements(f, j):016x} {d}\n" for r, t, f, j, d, _ in CODES))
 
     def run_model(self, parameters):
         out = os.path.join(self.folder, "out.txt")
@@ -85,8 +89,20 @@ class StimulusModelTest(unittest.TestCase):
     def test_ideal_known_voltages(self):
         failed, voltages = self.run_model(IDEAL)
         self.assertFalse(failed)
-        for (_, _, _, _, expected), found in zip(CODES, voltages):
+        self.assertEqual(len(voltages), len(CODES))
+        for (_, _, _, _, _, expected), found in zip(CODES, voltages):
             self.assertAlmostEqual(found, expected, delta=1e-7)
+
+    def test_one_element_high_follows_the_rotation(self):
+        # element 16 is place 0 (bit 0) under configuration 2 and place 16 (bit 4) under 0, so at
+        # fine code 1 it is in SUMP under the first and in SUMN under the second
+        path = self.garbled(lambda lines: [line.replace("7.8125e-09", "8.203125e-09") if line.startswith("element16 ")
+                                           else line for line in lines])
+        with open(self.codes, "w") as handle:
+            handle.write("".join(f"1 00000000ffffffff {model.fine_elements(1, j):016x} 4\n" for j in (2, 0)))
+        failed, (rotated, static) = self.run_model(path)
+        self.assertFalse(failed)
+        self.assertAlmostEqual((rotated - static) / (2 * 0.05 * 7.8125e-9 * 21.875e3), 1.0, delta=1e-6)
 
     def garbled(self, edit):
         with open(IDEAL) as handle:
@@ -100,6 +116,11 @@ class StimulusModelTest(unittest.TestCase):
         edits = [
             lambda lines: [line for line in lines if not line.startswith("unit63 ")],
             lambda lines: lines + ["fine2 1e-9"],
+            lambda lines: [line for line in lines if not line.startswith("element63 ")],
+            lambda lines: lines + ["element64 7.8e-9"],
+            lambda lines: lines + ["element12 7.8e-9"],
+            lambda lines: [line for line in lines if not line.startswith("fine_unsteered ")],
+            lambda lines: [line.replace("element5 ", "element05 ") for line in lines],
             lambda lines: [line.replace("unit7 ", "unit7x ") for line in lines],
             lambda lines: [line.replace("2.5e-07", "2.5e-07 3") if line.startswith("unit9 ") else line
                            for line in lines],

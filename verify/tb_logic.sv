@@ -17,7 +17,7 @@ module tb_logic;
     logic [9:0] k = 10'd512;
     logic [9:0] adc_code, model_code;
     logic [63:0] t;
-    logic [5:0] f;
+    logic [63:0] e;
     logic [2:0] d;
     logic [17:0] sum;
     logic done, clip;
@@ -25,18 +25,19 @@ module tb_logic;
 
     // Stand-in ADC for the searches that must end at an end of their range, which the model's
     // span never reaches: it reads 0 below a limit on 32 d_M + d_L and 1023 from there on. The
-    // trial is held until its decision, so the code is right at every latency.
+    // trial is held until its decision, so the code is right at every latency. d_L is the count of
+    // fine elements in SUMP under any configuration.
     int standin_limit = -1;
     logic [9:0] standin_code;
-    assign standin_code = (32 * $countones(t) + int'(f) < standin_limit) ? 10'd0 : 10'd1023;
+    assign standin_code = (32 * $countones(t) + $countones(e) < standin_limit) ? 10'd0 : 10'd1023;
     assign adc_code = (standin_limit >= 0) ? standin_code : model_code;
 
     ds_controller #(.ADC_LATENCY(ADC_LATENCY), .IDLE_CYCLES(IDLE_CYCLES)) dut (
         .CLK(clk), .EN(en), .READY(ready), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
-        .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
+        .T(t), .E(e), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 
-    ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .F(f), .D(d), .VOUT(vout));
+    ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .E(e), .D(d), .VOUT(vout));
     ds_adc_model #(.LATENCY(ADC_LATENCY)) adc (.CLK(clk), .RANGE(range_pin), .VIN(vout), .CODE(model_code));
 
     always #(PERIOD / 2) clk = ~clk;
@@ -70,6 +71,20 @@ module tb_logic;
         return bits;
     endfunction
 
+    // Fine rule: configuration j puts element e at place p = (e - 8j) mod 64, place p serves fine
+    // bit floor(log2(p + 1)), and place 63 is the remainder, never in SUMP
+    function automatic logic [63:0] fine_rule(input int code, input int config_index);
+        logic [63:0] bits;
+        int place, fine_bit;
+        for (int element = 0; element < 64; element++) begin
+            place = ((element - 8 * config_index) % 64 + 64) % 64;
+            fine_bit = 0;
+            while ((2 << fine_bit) <= place + 1) fine_bit++;
+            bits[element] = (place != 63) && ((code >> fine_bit) & 1) == 1;
+        end
+        return bits;
+    endfunction
+
     function automatic int pairs_of(input logic quick_mode);
         return quick_mode ? 4 : 64;
     endfunction
@@ -90,12 +105,12 @@ module tb_logic;
     logic probe_clk = 1'b0;
     logic probe_range = 1'b1;
     logic [63:0] probe_t = '0;
-    logic [5:0] probe_f = '0;
+    logic [63:0] probe_e = '0;
     logic [2:0] probe_d = '0;
     logic [9:0] probe_code;
     real probe_vout;
 
-    ds_stimulus_model probe_stimulus (.EN(1'b1), .RANGE(probe_range), .T(probe_t), .F(probe_f), .D(probe_d),
+    ds_stimulus_model probe_stimulus (.EN(1'b1), .RANGE(probe_range), .T(probe_t), .E(probe_e), .D(probe_d),
                                       .VOUT(probe_vout));
     ds_adc_model #(.LATENCY(1)) probe_adc (.CLK(probe_clk), .RANGE(probe_range), .VIN(probe_vout),
                                            .CODE(probe_code));
@@ -103,7 +118,7 @@ module tb_logic;
     task automatic probe(input int msb, input int fine, input int config_index, input int dither,
                          input logic range_value, output int code);
         probe_t = rule(msb, config_index);
-        probe_f = 6'(fine);
+        probe_e = fine_rule(fine, config_index);
         probe_d = 3'(dither);
         probe_range = range_value;
         repeat (3) begin
@@ -289,23 +304,26 @@ module tb_logic;
 
     // Every output against the reference, at every falling edge
     always @(negedge clk) begin
-        logic [63:0] want_t;
-        int want_f, want_d;
+        logic [63:0] want_t, want_e;
+        int want_f, want_d, want_config;
         logic want_done;
         if (ref_phase == REF_SEARCH) begin
             want_t = rule(ref_trial_msb, config_of(ref_pair, ref_quick));
             want_f = ref_trial_fine;
             want_d = dither_of(ref_pair, ref_quick);
+            want_config = config_of(ref_pair, ref_quick);
         end else begin
             want_t = rule(32, 0);
             want_f = 16;
             want_d = 4;
+            want_config = 0;
         end
+        want_e = fine_rule(want_f, want_config);
         want_done = (ref_phase == REF_FINISHED) && !inputs_changed();
         check(CYCLE, t === want_t, $sformatf("T %h, expected %h (pair %0d, step %0d, MSB trial %0d)",
                                       t, want_t, ref_pair, ref_step, ref_trial_msb));
-        check(CYCLE, f === 6'(want_f), $sformatf("F %0d, expected %0d (pair %0d, step %0d)", f, want_f, ref_pair,
-                                                 ref_step));
+        check(CYCLE, e === want_e, $sformatf("E %h, expected %h (fine trial %0d, configuration %0d, pair %0d, step %0d)",
+                                      e, want_e, want_f, want_config, ref_pair, ref_step));
         check(CYCLE, d === 3'(want_d), $sformatf("D %0d, expected %0d (pair %0d)", d, want_d, ref_pair));
         check(CYCLE, sum === 18'(ref_sum), $sformatf("SUM %0d, expected %0d", sum, ref_sum));
         check(CYCLE, done === want_done, $sformatf("DONE %b, expected %b", done, want_done));
@@ -416,7 +434,7 @@ module tb_logic;
             #5 ready = 1'b0;
         end
         #1;
-        check(EVENT, t === rule(32, 0) && f === 6'd16 && d === 3'd4,
+        check(EVENT, t === rule(32, 0) && e === fine_rule(16, 0) && d === 3'd4,
               $sformatf("%s: arrays not parked at once", what));
         check(EVENT, sum === 18'd0 && done === 1'b0 && clip === 1'b0,
               $sformatf("%s: SUM, DONE or CLIP not cleared at once", what));
@@ -442,6 +460,13 @@ module tb_logic;
         standin_limit = -1;
     endtask
 
+    task automatic report();
+        $display("logic L=%0d %s: %0d measurements, %0d trials", ADC_LATENCY, label, measurements, trials);
+        $display("logic L=%0d %s: failed %0d against the cycle reference, %0d against the predictions,",
+                 ADC_LATENCY, label, failures_of[CYCLE], failures_of[PREDICTED], " %0d at events", failures_of[EVENT]);
+        $display("logic L=%0d %s: %0d checks, %0d failed", ADC_LATENCY, label, checks, failures);
+    endtask
+
     initial begin
         real noise;
         void'($value$plusargs("label=%s", label));
@@ -455,6 +480,13 @@ module tb_logic;
         enable_then_ready(3);
         wait_finished("first measurement after power-up");
         final_checks("first measurement after power-up");
+
+        // A short run for the project's tests: one quick measurement passes all four of its
+        // configurations and every fine bit
+        if ($test$plusargs("first_only")) begin
+            report();
+            $finish;
+        end
 
         // Quick measurements across the codes on both ranges, k = 0 with CLIP
         measure(1, 1'b1, 1'b1);
@@ -494,10 +526,7 @@ module tb_logic;
         set_inputs(64, 1'b1, 1'b1);
         enable_drop(30, 1'b1, 65, 1'b1, 1'b0);
 
-        $display("logic L=%0d %s: %0d measurements, %0d trials", ADC_LATENCY, label, measurements, trials);
-        $display("logic L=%0d %s: failed %0d against the cycle reference, %0d against the predictions,",
-                 ADC_LATENCY, label, failures_of[CYCLE], failures_of[PREDICTED], " %0d at events", failures_of[EVENT]);
-        $display("logic L=%0d %s: %0d checks, %0d failed", ADC_LATENCY, label, checks, failures);
+        report();
         $finish;
     end
 

@@ -18,7 +18,7 @@ module tb_reset;
     logic [9:0] adc_code = 'x;
     logic adc_known = 1'b0;
     logic [63:0] t;
-    logic [5:0] f;
+    logic [63:0] e;
     logic [2:0] d;
     logic [17:0] sum;
     logic done, clip;
@@ -31,39 +31,40 @@ module tb_reset;
     logic [9:0] tied_adc_code = 'x;
     logic tied_adc_known = 1'b0;
     logic [63:0] tied_t;
-    logic [5:0] tied_f;
+    logic [63:0] tied_e;
     logic [2:0] tied_d;
     logic [17:0] tied_sum;
     logic tied_done, tied_clip;
 
     ds_controller dut (
         .CLK(clk), .EN(en), .READY(ready), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
-        .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
+        .T(t), .E(e), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 
     ds_controller tied (
         .CLK(clk), .EN(1'b1), .READY(tied_ready), .RANGE(tied_range), .QUICK(tied_quick), .K(tied_k),
-        .ADC_CODE(tied_adc_code), .T(tied_t), .F(tied_f), .D(tied_d), .SUM(tied_sum), .DONE(tied_done),
+        .ADC_CODE(tied_adc_code), .T(tied_t), .E(tied_e), .D(tied_d), .SUM(tied_sum), .DONE(tied_done),
         .CLIP(tied_clip)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
     // Stand-in ADCs once released: a code that rises with the stimulus, so the search moves
-    function automatic logic [9:0] standin_code(input logic [63:0] therm, input logic [5:0] fine,
+    // The fine code is the count of fine elements in SUMP, whatever the configuration.
+    function automatic logic [9:0] standin_code(input logic [63:0] therm, input logic [63:0] elements,
                                                 input logic [2:0] dither);
-        return 10'($countones(therm) * 16 + int'(dither) * 16 + int'(fine) / 2);
+        return 10'($countones(therm) * 16 + int'(dither) * 16 + $countones(elements) / 2);
     endfunction
 
     always @(posedge clk) begin
-        if (adc_known) adc_code <= standin_code(t, f, d);
-        if (tied_adc_known) tied_adc_code <= standin_code(tied_t, tied_f, tied_d);
+        if (adc_known) adc_code <= standin_code(t, e, d);
+        if (tied_adc_known) tied_adc_code <= standin_code(tied_t, tied_e, tied_d);
     end
 
     // Unknown bits
     // Every output bit of both controllers is looked at on every falling edge while sampling is
     // on, and counts once however often it is seen as x or z.
-    localparam int OUTPUT_BITS = 64 + 6 + 3 + 18 + 1 + 1;
+    localparam int OUTPUT_BITS = 64 + 64 + 3 + 18 + 1 + 1;
     logic [OUTPUT_BITS-1:0] seen_unknown = '0;
     logic [OUTPUT_BITS-1:0] tied_seen_unknown = '0;
     logic sampling = 1'b0;
@@ -73,31 +74,31 @@ module tb_reset;
         return value !== 1'b0 && value !== 1'b1;
     endfunction
 
-    function automatic logic [OUTPUT_BITS-1:0] unknown_bits(input logic [63:0] therm, input logic [5:0] fine,
+    function automatic logic [OUTPUT_BITS-1:0] unknown_bits(input logic [63:0] therm, input logic [63:0] elements,
                                                             input logic [2:0] dither, input logic [17:0] total,
                                                             input logic finished, input logic clipped);
         logic [OUTPUT_BITS-1:0] now;
         now = '0;
         for (int b = 0; b < 64; b++) now[b] = bit_unknown(therm[b]);
-        for (int b = 0; b < 6; b++) now[64 + b] = bit_unknown(fine[b]);
-        for (int b = 0; b < 3; b++) now[70 + b] = bit_unknown(dither[b]);
-        for (int b = 0; b < 18; b++) now[73 + b] = bit_unknown(total[b]);
-        now[91] = bit_unknown(finished);
-        now[92] = bit_unknown(clipped);
+        for (int b = 0; b < 64; b++) now[64 + b] = bit_unknown(elements[b]);
+        for (int b = 0; b < 3; b++) now[128 + b] = bit_unknown(dither[b]);
+        for (int b = 0; b < 18; b++) now[131 + b] = bit_unknown(total[b]);
+        now[149] = bit_unknown(finished);
+        now[150] = bit_unknown(clipped);
         return now;
     endfunction
 
     always @(negedge clk) begin
         logic [OUTPUT_BITS-1:0] now, tied_now;
         if (sampling) begin
-            now = unknown_bits(t, f, d, sum, done, clip);
-            tied_now = unknown_bits(tied_t, tied_f, tied_d, tied_sum, tied_done, tied_clip);
+            now = unknown_bits(t, e, d, sum, done, clip);
+            tied_now = unknown_bits(tied_t, tied_e, tied_d, tied_sum, tied_done, tied_clip);
             if (now & ~seen_unknown)
-                $display("reset: unknown at %0.1f us: T=%b F=%b D=%b SUM=%b DONE=%b CLIP=%b",
-                         $realtime / 1000.0, t, f, d, sum, done, clip);
+                $display("reset: unknown at %0.1f us: T=%b E=%b D=%b SUM=%b DONE=%b CLIP=%b",
+                         $realtime / 1000.0, t, e, d, sum, done, clip);
             if (tied_now & ~tied_seen_unknown)
-                $display("reset: EN tied high, unknown at %0.1f us: T=%b F=%b D=%b SUM=%b DONE=%b CLIP=%b",
-                         $realtime / 1000.0, tied_t, tied_f, tied_d, tied_sum, tied_done, tied_clip);
+                $display("reset: EN tied high, unknown at %0.1f us: T=%b E=%b D=%b SUM=%b DONE=%b CLIP=%b",
+                         $realtime / 1000.0, tied_t, tied_e, tied_d, tied_sum, tied_done, tied_clip);
             seen_unknown = seen_unknown | now;
             tied_seen_unknown = tied_seen_unknown | tied_now;
             samples++;

@@ -69,15 +69,3 @@ C {lab_pin.sym} 1120 60 0 0 {name=p55 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1120 80 0 0 {name=p56 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1120 100 0 0 {name=p57 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 1120 120 0 0 {name=p58 sig_type=std_logic lab=SUMN}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=p59 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 0 330 0 0 {name=p60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 270 0 0 {name=p61 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 100 330 0 0 {name=p62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=p63 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 200 330 0 0 {name=p64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=p65 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 300 330 0 0 {name=p66 sig_type=std_logic lab=VSS}

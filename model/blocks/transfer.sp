@@ -3,14 +3,12 @@ Dryspan model blocks: transimpedance stage, V_diff against a staircase of I_diff
 .include $netlist
 
 * supply and reference, IREF with a finite source resistance
-* EN is high from time zero, so the run starts from the operating point with everything enabled
-* and the power-on reset already released. With EN rising at 5 us, some slow samples stopped
-* with 'timestep too small' 34 to 37 us later, as the power-on reset released READY
-* (doc/failures/bench-startup-stall.md). The state with the common mode near 0.27 V that this
-* start once met at slow is gone since the bandgap's kick moved to the tap SA
-* (doc/failures/vcm-stray-state.md), and the first stair is read at 80 us in any case.
-vdd vdd 0 {vdd}
-ven en_source 0 {vdd}
+* $$supply is the start: full supply with EN high from time zero, so that the power-on reset is
+* already released at the operating point, or, where that operating point fails at slow in a few
+* mismatch samples, a 10 us supply ramp with EN following it (tools/dsmeas/blocks.py,
+* doc/failures/dc-bench-seed-operating-point.md). The first stair is read at 80 us either way.
+vdd vdd 0 $supply
+ven en_source 0 $supply
 ren en_source en 1k
 * the pad's capacitance, as in the function bench: with only gate capacitance on EN, its 1 kOhm
 * made a pole near a femtosecond, and slow samples stopped with 'timestep too small' on node en
@@ -27,9 +25,9 @@ xfilter 0 drvp drvn outp outn ds_filter
 
 * The arrays' measured total current, half into each summing node, and the differential
 * staircase, which follows v(stair). The arrays are high-impedance sources, so bench current
-* sources feed them, the common-mode feed from time zero as the bias is.
-icmp 0 sump $common
-icmn 0 sumn $common
+* sources feed them, the common-mode feed following the supply as the bias does.
+icmp 0 sump $feed
+icmn 0 sumn $feed
 .include staircase.spice
 
 * ADC input load
@@ -56,11 +54,21 @@ let delay = 0
 let checks = 0
 let edge = first
 let begun = first
+let now = 0
 stop when time = $$&edge
 run
 while present < stairs & checks < most
   let last = length(time) - 1
   let now = time[last]
+
+  * A failed analysis leaves time missing or short of the stop, and resume would start the whole
+  * analysis again, so the run ends here. A stop lands on the stair's breakpoint, and 1 ns allows
+  * for rounding.
+  if now < edge - 1e-9
+    echo the transient stopped at $$&now s before the stop at $$&edge s
+    quit 1
+  end
+
   let reading = v(outp)[last] - v(outn)[last]
   let back = last
   while back > 0 & time[back] > now - interval

@@ -16,17 +16,20 @@ module tb_ds_controller;
     logic [9:0] k = 10'd512;
     logic [9:0] adc_code;
     logic [63:0] t;
-    logic [5:0] f;
+    logic [63:0] e;
     logic [2:0] d;
     logic [17:0] sum;
     logic done, clip;
+
+    // fine code 16 in the static order: elements 15 to 30
+    localparam logic [63:0] PARKED_ELEMENTS = 64'h0000_0000_7fff_8000;
 
     int failures = 0;
     int checks = 0;
 
     ds_controller #(.ADC_LATENCY(ADC_LATENCY)) dut (
         .CLK(clk), .EN(en), .READY(ready), .RANGE(range_pin), .QUICK(quick), .K(k), .ADC_CODE(adc_code),
-        .T(t), .F(f), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
+        .T(t), .E(e), .D(d), .SUM(sum), .DONE(done), .CLIP(clip)
     );
 
     always begin
@@ -35,8 +38,8 @@ module tb_ds_controller;
     end
 
     // Behavioural ADC
-    // The stimulus in units is popcount(T) + D + F/32, centred at 36.5; one unit is 22.4 ADC LSB
-    // on either range. The small offset keeps transitions off the fine grid.
+    // The stimulus in units is popcount(T) + D + popcount(E)/32, centred at 36.5; one unit is 22.4
+    // ADC LSB on either range. The small offset keeps transitions off the fine grid.
     function automatic int adc_of_units(input real units);
         real position;
         int code;
@@ -47,13 +50,13 @@ module tb_ds_controller;
         return code;
     endfunction
 
-    function automatic real units_of(input logic [63:0] therm, input logic [5:0] fine, input logic [2:0] dither);
-        return $itor($countones(therm)) + $itor(dither) + $itor(fine) / 32.0;
+    function automatic real units_of(input logic [63:0] therm, input logic [63:0] elements, input logic [2:0] dither);
+        return $itor($countones(therm)) + $itor(dither) + $itor($countones(elements)) / 32.0;
     endfunction
 
     int code_now;
     int pipeline [0:3];
-    assign code_now = adc_of_units(units_of(t, f, d));
+    assign code_now = adc_of_units(units_of(t, e, d));
 
     always @(posedge clk) begin
         pipeline[0] <= code_now;
@@ -124,7 +127,7 @@ module tb_ds_controller;
         check(finished, $sformatf("%s: DONE never rose", label));
         check(sum == 18'(want), $sformatf("%s: SUM %0d, expected %0d", label, sum, want));
         check(clip == expected_clip(k_value, quick_mode), $sformatf("%s: CLIP %b", label, clip));
-        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4,
+        check(t == {32'h0, 32'hffff_ffff} && e == PARKED_ELEMENTS && d == 3'd4,
               $sformatf("%s: arrays not parked at mid-scale after DONE", label));
     endtask
 
@@ -179,10 +182,10 @@ module tb_ds_controller;
         // Power-up with EN high from time zero: READY alone holds the reset, and the first edge
         // clears what the flip-flops came up with
         #(PERIOD * 1.75);
-        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4 && sum == 0 && done === 1'b0
+        check(t == {32'h0, 32'hffff_ffff} && e == PARKED_ELEMENTS && d == 3'd4 && sum == 0 && done === 1'b0
               && clip === 1'b0, "power-up with READY low: outputs not parked and cleared after an edge");
         #(PERIOD * 2.5);
-        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4, "READY low: a trial was applied");
+        check(t == {32'h0, 32'hffff_ffff} && e == PARKED_ELEMENTS && d == 3'd4, "READY low: a trial was applied");
         ready = 1'b1;
         check_idle_start("power-up");
 
@@ -226,7 +229,7 @@ module tb_ds_controller;
         en = 1'b0;
         #1;
         check(!done && sum == 0 && !clip, "EN low between edges: DONE, SUM or CLIP not cleared at once");
-        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4, "EN low: arrays not parked");
+        check(t == {32'h0, 32'hffff_ffff} && e == PARKED_ELEMENTS && d == 3'd4, "EN low: arrays not parked");
         #(15000.0);
         check(!done && sum == 0, "EN low: DONE or SUM not held at zero");
         en = 1'b1;
@@ -241,7 +244,7 @@ module tb_ds_controller;
         ready = 1'b0;
         #1;
         check(!done && sum == 0 && !clip, "READY low between edges: DONE, SUM or CLIP not cleared at once");
-        check(t == {32'h0, 32'hffff_ffff} && f == 6'd16 && d == 3'd4, "READY low: arrays not parked");
+        check(t == {32'h0, 32'hffff_ffff} && e == PARKED_ELEMENTS && d == 3'd4, "READY low: arrays not parked");
         #(15000.0);
         check(!done && sum == 0, "READY low: DONE or SUM not held at zero");
         ready = 1'b1;

@@ -8,11 +8,12 @@ module tb_drift;
     logic en = 1'b0;
     logic range_pin = 1'b1;
     logic [63:0] t = 64'h0000_0000_ffff_ffff;
-    logic [5:0] f = 6'd16;
+    // fine code 16 in the static order (elements 15 to 30); element 0 adds fine bit 0
+    logic [63:0] e = 64'h0000_0000_7fff_8000;
     logic [2:0] d = 3'd4;
     real vout;
 
-    ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .F(f), .D(d), .VOUT(vout));
+    ds_stimulus_model stimulus (.EN(en), .RANGE(range_pin), .T(t), .E(e), .D(d), .VOUT(vout));
 
     initial begin
         string out_path;
@@ -29,9 +30,9 @@ module tb_drift;
         #1 en = 1'b1;
         for (int sample = 0; sample < samples; sample++) begin
             #(step_us * 1000.0);
-            f = (f == 6'd16) ? 6'd17 : 6'd16;
+            e[0] = ~e[0];
             #1;
-            $fdisplay(out_fd, "%.9e %0d %.9e", $realtime * 1e-9, f, vout);
+            $fdisplay(out_fd, "%.9e %0d %.9e", $realtime * 1e-9, $countones(e), vout);
         end
         $fclose(out_fd);
         $display("tb_drift: %0d samples", samples);

@@ -172,9 +172,11 @@ def thermometer_bits(code):
 
 
 def model_outputs(folder, parameters):
-    """ds_stimulus_model's output, without its noise term, at every scheduled code."""
+    """ds_stimulus_model's output, without its noise term, at every scheduled code. The transistor
+    deck drives its fine elements in the static order, so the model gets E of configuration 0."""
     schedule = schedule_codes()
-    codes = [(upper, thermometer_bits(code), code.fine, code.dither) for upper, _, code in schedule]
+    codes = [(upper, thermometer_bits(code), model.fine_elements(code.fine, 0), code.dither)
+             for upper, _, code in schedule]
     voltages = model.evaluate_codes(parameters, codes, os.path.join(folder, "model"))
     return {(upper, index): volts for (upper, index, _), volts in zip(schedule, voltages)}
 

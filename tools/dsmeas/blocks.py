@@ -30,7 +30,9 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "doanalyses:", "no su
 UNITS = 64
 DITHER_GROUPS = 3
 FINE_BITS = 6
+FINE_ELEMENTS = 64
 UNIT_CURRENT = 250e-9
+ELEMENT_CURRENT = 2 * UNIT_CURRENT / FINE_ELEMENTS
 
 # transimpedance stage: a settled staircase of I_diff over the widest code (73 units, +-18.25 uA)
 # and more, first read after the start-up. A bound of 1 uV leaves at most 0.6 uV a point.
@@ -53,6 +55,7 @@ NOISE_STOP = 2e9
 NOISE_PER_DECADE = 20
 NOISE_CODE = {"msb": 56, "dither": 3, "fine": 16}
 STIMULUS = os.path.join(ROOT, "spice", "ds_stimulus.spice")
+FINE_STATIC = os.path.join(ROOT, "benches", "fine_static.sp")
 
 # nodes of the transfer deck that are also nodes of the noise deck's top level
 TOP_NODES = ("vdd", "en", "iref", "range", "outp", "outn", "ready")
@@ -152,7 +155,7 @@ def table(path, columns, min_rows=10, scale="time"):
 
 def array_controls():
     return ([f"t{unit}" for unit in range(UNITS)] + [f"d{group}" for group in range(DITHER_GROUPS)]
-            + [f"f{bit}" for bit in range(FINE_BITS)])
+            + [f"e{element}" for element in range(FINE_ELEMENTS)])
 
 
 def write_array_controls(path, vdd):
@@ -174,38 +177,54 @@ def read_sweep(path, columns, points):
 
 
 def array_currents(data):
-    """Each element's current from the step of (I_P - I_N) / 2 against the first point, the fine
-    remainder from the first point itself, and the arrays' total current."""
+    """Each unit's, group's and fine element's current from the step of (I_P - I_N) / 2 against the
+    first point, the fine array's unsteered current from the first point itself, and the arrays'
+    total current."""
     controls = array_controls()
     difference = {name: data[f"i(v{name}p)"] - data[f"i(v{name}n)"] for name in ("msb", "fine", "dither")}
     total = sum(data[f"i(v{name}{side})"][0] for name in ("msb", "fine", "dither") for side in "pn")
-    array_of = {"t": "msb", "d": "dither", "f": "fine"}
+    array_of = {"t": "msb", "d": "dither", "e": "fine"}
     currents = {}
     for point, control in enumerate(controls, start=1):
         steps = difference[array_of[control[0]]]
         currents[control] = (steps[point] - steps[0]) / 2.0
     units = np.array([currents[f"t{unit}"] for unit in range(UNITS)])
     dither = np.array([currents[f"d{group}"] for group in range(DITHER_GROUPS)])
-    fine = np.array([currents[f"f{bit}"] for bit in range(FINE_BITS)])
+    elements = np.array([currents[f"e{element}"] for element in range(FINE_ELEMENTS)])
 
-    # With every bit low, I_P - I_N of the fine array is -(sum of bits) - remainder
-    remainder = -difference["fine"][0] - fine.sum()
-    check_currents(units, dither, fine, remainder)
-    return {"units": units, "dither": dither, "fine": fine, "remainder": remainder, "total": total}
+    # With every element low, I_P - I_N of the fine array is -(sum of elements) - unsteered
+    unsteered = -difference["fine"][0] - elements.sum()
+    check_currents(units, dither, elements, unsteered)
+    return {"units": units, "dither": dither, "elements": elements, "unsteered": unsteered, "total": total}
 
 
-def check_currents(units, dither, fine, remainder):
-    """Each current within a factor of 1.5 of its design value, so a wrong slot or sign fails.
-    The remainder only has to be positive and below the fine array's whole feed, because a
-    wrongly wired element lands there and must reach the model as it is."""
+def check_currents(units, dither, elements, unsteered):
+    """Each unit and dither group within a factor of 1.5 of its design value, so a wrong slot or
+    sign fails. A fine element may read anything from zero to 1.5 times its design value, and the
+    unsteered current anything up to the whole feed, because an element whose switch is wired to
+    SUMN steers nothing and must reach the model as it is. The fine array's whole current must
+    still be within a factor of 1.5 of two units."""
     expected = ([("unit", UNIT_CURRENT, value) for value in units]
-                + [(f"dither{group}", UNIT_CURRENT * 2 ** group, value) for group, value in enumerate(dither)]
-                + [(f"fine{bit}", UNIT_CURRENT / 32 * 2 ** bit, value) for bit, value in enumerate(fine)])
+                + [(f"dither{group}", UNIT_CURRENT * 2 ** group, value) for group, value in enumerate(dither)])
     for name, design, value in expected:
         if not np.isfinite(value) or not design / 1.5 < value < design * 1.5:
             raise BlockError(f"{name} current {value:.4g} A, design value {design:.4g} A")
-    if not np.isfinite(remainder) or not 0 < remainder < 2 * UNIT_CURRENT:
-        raise BlockError(f"fine remainder {remainder:.4g} A, outside 0 to {2 * UNIT_CURRENT:.4g} A")
+    # a tenth of an element below zero covers leakage and the solver's tolerance
+    floor = -0.1 * ELEMENT_CURRENT
+    for element, value in enumerate(elements):
+        if not np.isfinite(value) or not floor < value < 1.5 * ELEMENT_CURRENT:
+            raise BlockError(f"fine element {element} current {value:.4g} A, outside 0 to "
+                             f"{1.5 * ELEMENT_CURRENT:.4g} A")
+
+    # Each element is read with the others in SUMN, and its current moves a little with its own
+    # switch's mismatch, so the 64 readings can add up to a nanoampere more than the all-low
+    # total (-1.2 nA at slow in mismatch samples). One element's current below zero allows it.
+    if not np.isfinite(unsteered) or not -ELEMENT_CURRENT < unsteered < 2 * UNIT_CURRENT:
+        raise BlockError(f"fine unsteered current {unsteered:.4g} A, outside {-ELEMENT_CURRENT:.4g} to "
+                         f"{2 * UNIT_CURRENT:.4g} A")
+    feed = elements.sum() + unsteered
+    if not 2 * UNIT_CURRENT / 1.5 < feed < 2 * UNIT_CURRENT * 1.5:
+        raise BlockError(f"fine array current {feed:.4g} A, design value {2 * UNIT_CURRENT:.4g} A")
 
 
 def simulate_arrays(folder, header, netlist, vdd):
@@ -249,14 +268,33 @@ def transfer_curve(data):
     return voltages
 
 
+# Starts of the transfer deck, tried in turn: full supply with EN high from time zero, then a 10 us
+# supply ramp. At slow the first one's operating point fails in some mismatch samples and the
+# second one stalled as the power-on reset released in others (model bench at slow: sample 18 with
+# the first start, sample 15 with the second), and the stairs are read after 80 us either way.
+TRANSFER_STARTS = (
+    ("full", "{vdd}", "{common}"),
+    ("ramp", "pwl(0 0 10u {vdd})", "pwl(0 0 10u {common})"),
+)
+
+
 def simulate_transfer(folder, header, netlist, upper, common):
     """The range's curve, and the settled nodes at I_diff = 0 as .nodeset lines."""
     staircase(os.path.join(folder, "staircase.spice"))
     name = f"transfer_{'upper' if upper else 'lower'}"
     nodes = os.path.join(folder, f"{name}.nodes")
-    deck = fill("transfer.sp", folder, name, {
-        "header": header, "netlist": netlist, "upper": upper, "common": number(common), "nodes": nodes})
-    ngspice(deck, folder, ["transfer.dat", nodes])
+    problems = []
+    for start, supply, feed in TRANSFER_STARTS:
+        deck = fill("transfer.sp", folder, name if start == "full" else f"{name}_{start}", {
+            "header": header, "netlist": netlist, "upper": upper, "nodes": nodes,
+            "supply": supply, "feed": feed.format(common=number(common))})
+        try:
+            ngspice(deck, folder, ["transfer.dat", nodes])
+            break
+        except BlockError as problem:
+            problems.append(f"{start} start: {problem}")
+    else:
+        raise BlockError("; ".join(problems))
     data = table(os.path.join(folder, "transfer.dat"), ["v(stair)", "v(outp)", "v(outn)"])
     os.replace(os.path.join(folder, "transfer.dat"), os.path.join(folder, f"{name}.dat"))
     try:
@@ -358,7 +396,8 @@ def simulate_stimulus_noise(folder, header, netlist, upper, nodeset, vdd):
     name = f"stimulus_noise_{'upper' if upper else 'lower'}"
     write_noise_code(os.path.join(folder, "code.spice"), vdd)
     deck = fill("stimulus_noise.sp", folder, name, {
-        "header": header, "netlist": netlist, "stimulus": STIMULUS, "upper": upper, "name": name,
+        "header": header, "netlist": netlist, "stimulus": STIMULUS, "fine_static": FINE_STATIC,
+        "upper": upper, "name": name,
         "nodeset": stimulus_nodeset(nodeset, os.path.join(folder, f"{name}.nodeset.spice")),
         "per_decade": NOISE_PER_DECADE, "low": number(NOISE_START), "high": number(NOISE_STOP)})
     ngspice(deck, folder, [f"{name}.op", f"{name}.dat"])
@@ -401,8 +440,8 @@ def parameter_text(currents, curves, noise, source):
              "# (estimates from .noise), each drift line over one band from F_LOW to F_HIGH in Hz"]
     lines += [f"unit{unit} {value:.9e}" for unit, value in enumerate(currents["units"])]
     lines += [f"dither{group} {value:.9e}" for group, value in enumerate(currents["dither"])]
-    lines += [f"fine{bit} {value:.9e}" for bit, value in enumerate(currents["fine"])]
-    lines.append(f"remainder {currents['remainder']:.9e}")
+    lines += [f"element{element} {value:.9e}" for element, value in enumerate(currents["elements"])]
+    lines.append(f"fine_unsteered {currents['unsteered']:.9e}")
     lines.append(f"noise_upper {noise[1]['noise']:.6e}")
     lines.append(f"noise_lower {noise[0]['noise']:.6e}")
     for upper, name in ((1, "drift_upper"), (0, "drift_lower")):
@@ -445,8 +484,9 @@ def run_blocks(folder, header=None, netlist=None, vdd=None):
     figures = {
         "unit_mean_na": units.mean() * 1e9,
         "unit_sigma_pct": 100 * units.std(ddof=1) / units.mean(),
-        "fine_span_pct": 100 * ((currents["fine"].sum() + currents["remainder"]) / (2 * units.mean()) - 1),
-        "fine_bits_span_pct": 100 * (currents["fine"].sum() * 64 / 63 / (2 * units.mean()) - 1),
+        "fine_span_pct": 100 * ((currents["elements"].sum() + currents["unsteered"]) / (2 * units.mean()) - 1),
+        "fine_elements_span_pct": 100 * (currents["elements"].sum() / (2 * units.mean()) - 1),
+        "fine_element_sigma_pct": 100 * currents["elements"].std(ddof=1) / currents["elements"].mean(),
         "noise_upper_lsb": noise_lsb(noise[1]["noise"], 1),
         "noise_lower_lsb": noise_lsb(noise[0]["noise"], 0),
         "drift_upper_lsb": noise_lsb(noise[1]["drift"], 1),

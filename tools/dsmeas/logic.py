@@ -16,6 +16,7 @@ RANDOM_PACKAGE = "model/ds_random_pkg.sv"
 STIMULUS_MODEL = "model/ds_stimulus_model.sv"
 ADC_MODEL = "model/ds_adc_model.sv"
 IDEAL_PARAMETERS = "tests/cases/model_ideal.txt"
+BENCH = "verify/tb_logic.sv"
 LATENCIES = (0, 1, 2)
 
 # The unit that is made 10% high in the second parameter set, and how much
@@ -111,7 +112,7 @@ def logic_bench(rtl, work):
         raise LogicError(f"{IDEAL_PARAMETERS}: missing")
     unit_high = os.path.join(work, "model_unit_high.txt")
     unit_high_parameters(ideal, unit_high)
-    sources = [rtl, RANDOM_PACKAGE, STIMULUS_MODEL, ADC_MODEL, "verify/tb_logic.sv"]
+    sources = [rtl, RANDOM_PACKAGE, STIMULUS_MODEL, ADC_MODEL, BENCH]
     runs = []
     for latency in LATENCIES:
         image = os.path.join(work, f"tb_logic_L{latency}.vvp")
@@ -130,6 +131,17 @@ def logic_bench(rtl, work):
         checks += run_checks
         failures += run_failures
     return {"checks": checks, "failures": failures}
+
+
+def first_measurement(rtl, work, latency=0):
+    """The logic bench's first quick measurement alone, against the ideal parameters: a short run
+    for the tests, as (checks, failures)."""
+    image = os.path.join(work, f"tb_logic_first_L{latency}.vvp")
+    compile_image([rtl, RANDOM_PACKAGE, STIMULUS_MODEL, ADC_MODEL, BENCH], "tb_logic", image,
+                  {"ADC_LATENCY": latency})
+    text = run_image(image, [f"+stimulus={os.path.join(ROOT, IDEAL_PARAMETERS)}", "+adc_noise_lsb=0",
+                             "+stimulus_quiet", "+first_only", "+label=first"])
+    return parse_bench(text, latency, "first")
 
 
 def reset_test(rtl, work):

@@ -25,10 +25,32 @@ ENDPOINT_REPEATS = 8
 RANGES = (1, 0)
 RANGE_NAMES = {1: "upper", 0: "lower"}
 DRIFT_BANDS = 6
+FINE_ELEMENTS = 64
 
 
 class ModelError(Exception):
     pass
+
+
+def fine_bit(place):
+    """Fine bit that place p of the static order serves, floor(log2(p + 1)), or None for place 63,
+    the remainder, which always flows into SUMN."""
+    if not 0 <= place < FINE_ELEMENTS:
+        raise ModelError(f"fine place {place} outside 0 to {FINE_ELEMENTS - 1}")
+    return None if place == FINE_ELEMENTS - 1 else (place + 1).bit_length() - 1
+
+
+def fine_elements(code, configuration=0):
+    """E[63:0] as an integer for fine code F under configuration j: element e takes place
+    (e - 8j) mod 64 of the static order."""
+    if not 0 <= code < 64 or not 0 <= configuration < 8:
+        raise ModelError(f"fine code {code} or configuration {configuration} out of range")
+    mask = 0
+    for element in range(FINE_ELEMENTS):
+        bit = fine_bit((element - 8 * configuration) % FINE_ELEMENTS)
+        if bit is not None and (code >> bit) & 1:
+            mask |= 1 << element
+    return mask
 
 
 def measurement_list():
@@ -226,7 +248,7 @@ def drift_rms(bands):
 
 
 def evaluate_codes(parameters, codes, folder):
-    """V_diff of ds_stimulus_model without noise at each code (range, T as a 64-bit integer, F, D)."""
+    """V_diff of ds_stimulus_model without noise at each code (range, T and E as 64-bit integers, D)."""
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, "tb_codes.vvp")
     sources = [os.path.join(ROOT, "model", name) for name in ("ds_random_pkg.sv", "ds_stimulus_model.sv", "tb_codes.sv")]
@@ -235,7 +257,7 @@ def evaluate_codes(parameters, codes, folder):
     if os.path.exists(out):
         os.remove(out)
     with open(listing, "w") as handle:
-        handle.write("".join(f"{r} {t:016x} {f} {d}\n" for r, t, f, d in codes))
+        handle.write("".join(f"{r} {t:016x} {e:016x} {d}\n" for r, t, e, d in codes))
     run(["vvp", "-n", image, f"+stimulus={os.path.abspath(parameters)}", f"+codes={listing}", f"+out={out}",
          "+stimulus_quiet"], folder, "tb_codes")
     try:
@@ -286,7 +308,7 @@ def bench(arguments):
         rms = drift_rms(drift[upper])
         print(f"drift_{RANGE_NAMES[upper]}_uv = {rms * 1e6:.2f}")
         print(f"drift_{RANGE_NAMES[upper]}_lsb = {noise_lsb(rms, upper):.4f}")
-    for name in ("unit_sigma_pct", "fine_span_pct", "fine_bits_span_pct"):
+    for name in ("unit_sigma_pct", "fine_span_pct", "fine_elements_span_pct", "fine_element_sigma_pct"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"compile_cpu_s = {compile_cpu:.1f}")
@@ -341,16 +363,236 @@ def noise_floor_record(rows, columns, noise, drift, command):
     return "\n".join(text)
 
 
+# Fine rotation record
+
+STATIC_FROM = "place = 6'(element) - config_start(config_index);"
+STATIC_TO = "place = 6'(element);"
+HIGH_ELEMENT = 40
+HIGH_FACTOR = 1.05
+IDEAL_PARAMETERS = os.path.join(ROOT, "tests", "cases", "model_ideal.txt")
+
+
+def static_controller(folder):
+    """A copy of the controller whose fine elements keep the static order under every configuration."""
+    with open(os.path.join(ROOT, "rtl", "ds_controller.sv")) as handle:
+        text = handle.read()
+    if text.count(STATIC_FROM) != 1:
+        raise ModelError(f"rtl/ds_controller.sv: the fine rotation line occurs {text.count(STATIC_FROM)} times, not once")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "ds_controller_static.sv")
+    with open(path, "w") as handle:
+        handle.write(text.replace(STATIC_FROM, STATIC_TO))
+    return path
+
+
+def read_elements(parameters):
+    """{element: current}, the unsteered current and the mean unit current of a parameter file."""
+    elements, units, unsteered = {}, [], None
+    with open(parameters) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            name = fields[0]
+            if name.startswith("element") or name.startswith("unit") or name == "fine_unsteered":
+                try:
+                    (value,) = (float(field) for field in fields[1:])
+                except ValueError:
+                    raise ModelError(f"{parameters}:{number}: garbled {name}") from None
+                if name == "fine_unsteered":
+                    unsteered = value
+                elif name.startswith("unit"):
+                    units.append(value)
+                elif name[len("element"):].isdigit() and int(name[len("element"):]) not in elements:
+                    elements[int(name[len("element"):])] = value
+                else:
+                    raise ModelError(f"{parameters}:{number}: garbled or repeated {name}")
+    if sorted(elements) != list(range(FINE_ELEMENTS)) or unsteered is None or len(units) != 64:
+        raise ModelError(f"{parameters}: {len(elements)} fine elements, {len(units)} units, "
+                         f"fine_unsteered {'missing' if unsteered is None else 'given'}")
+    return elements, unsteered, float(np.mean(units))
+
+
+def fine_span_pct(parameters):
+    elements, unsteered, unit = read_elements(parameters)
+    return 100 * ((sum(elements.values()) + unsteered) / (2 * unit) - 1)
+
+
+def edited_elements(parameters, target, scale=None, element=None, factor=1.0):
+    """A copy of a parameter file with the fine array scaled so that its elements and unsteered
+    current add up to exactly two mean units (scale="span"), or with one element times factor."""
+    elements, unsteered, unit = read_elements(parameters)
+    ratio = 2 * unit / (sum(elements.values()) + unsteered) if scale == "span" else 1.0
+    with open(parameters) as handle:
+        lines = handle.read().splitlines()
+    with open(target, "w") as handle:
+        for line in lines:
+            fields = line.split()
+            if fields and fields[0].startswith("element"):
+                index = int(fields[0][len("element"):])
+                value = elements[index] * ratio * (factor if index == element else 1.0)
+                line = f"{fields[0]} {value:.9e}"
+            elif fields and fields[0] == "fine_unsteered":
+                line = f"fine_unsteered {unsteered * ratio:.9e}"
+            handle.write(line + "\n")
+    return target
+
+
+def fine_inl_steps(parameters):
+    """Largest fine INL of size in fine steps, static (configuration 0 alone), rotated over the full
+    mode's 8 configurations and over the quick mode's 0, 2, 4 and 6. The fine residue of a
+    transition is nearly the same under every pair, so the estimate carries the fine array's output
+    averaged over the configurations; its INL is taken against the line through codes 0 and 63,
+    so that the span error is left out."""
+    elements, _, _ = read_elements(parameters)
+    current = np.array([elements[index] for index in range(FINE_ELEMENTS)])
+
+    def worst(configurations):
+        output = np.array([np.mean([sum(current[e] for e in range(FINE_ELEMENTS) if fine_elements(code, j) >> e & 1)
+                                    for j in configurations]) for code in range(64)])
+        step = (output[63] - output[0]) / 63
+        return float(np.max(np.abs(output - output[0] - step * np.arange(64))) / step)
+
+    return {"static": worst((0,)), "rotated": worst(range(8)), "quick": worst((0, 2, 4, 6))}
+
+
+def sample_folders(run):
+    """{sample: blocks/stimulus.txt} of a model bench run over samples at one corner."""
+    found = {}
+    try:
+        names = os.listdir(run)
+    except OSError as problem:
+        raise ModelError(f"{run}: {problem.strerror}") from None
+    for name in names:
+        head, _, number = name.rpartition("_sample_")
+        if head and number.isdigit():
+            path = os.path.join(run, name, "blocks", "stimulus.txt")
+            if not os.path.exists(path):
+                raise ModelError(f"{path}: missing, so that sample's block simulations did not finish")
+            found[int(number)] = os.path.abspath(path)
+    if not found:
+        raise ModelError(f"{run}: no sample folders")
+    return dict(sorted(found.items()))
+
+
+def fine_rotation(run, record, command, arguments):
+    """The model over the samples of a model bench run, with the rotation and without it, with the
+    fine span as built and made ideal, each sample's fine INL as the estimate sees it, and the ideal
+    stimulus with one element 5% high."""
+    folder = os.path.join(os.path.abspath(run), "fine_rotation")
+    os.makedirs(folder, exist_ok=True)
+    profiles = [(os.path.abspath(path), read_inl(path)) for path in arguments]
+    images = {"rotated": compile_model(os.path.join(folder, "rotated")),
+              "static": compile_model(os.path.join(folder, "static"), sources=[
+                  static_controller(os.path.join(folder, "static")), *SOURCES[1:]])}
+
+    rows = []
+    for sample, parameters in sample_folders(run).items():
+        ideal_span = edited_elements(parameters, os.path.join(folder, f"span_ideal_{sample}.txt"), scale="span")
+        row = {"sample": sample, "span_pct": fine_span_pct(parameters), "inl": fine_inl_steps(parameters)}
+        for name, path in (("built", parameters), ("span_ideal", ideal_span)):
+            for order, image in images.items():
+                results, _ = model_errors(image, os.path.join(folder, order), path, profiles, sample)
+                row[f"{order}_{name}"] = {upper: worst_of(results, upper) for upper in RANGES}
+        rows.append(row)
+        print(f"sample {sample}: " + " ".join(f"{key} {max(value.values(), key=abs):+.3f}"
+                                              for key, value in row.items() if isinstance(value, dict)), flush=True)
+
+    # One element 5% high in the ideal stimulus, with the ADC's noise alone
+    high = edited_elements(IDEAL_PARAMETERS, os.path.join(folder, "element_high.txt"), element=HIGH_ELEMENT,
+                           factor=HIGH_FACTOR)
+    single = {"inl": fine_inl_steps(high)}
+    for name, path in (("ideal", IDEAL_PARAMETERS), ("high", high)):
+        for order, image in images.items():
+            results, _ = model_errors(image, os.path.join(folder, order), path, profiles, 1)
+            single[f"{order}_{name}"] = {upper: worst_of(results, upper) for upper in RANGES}
+    with open(record, "w") as handle:
+        handle.write(fine_rotation_record(rows, single, command, len(profiles)))
+
+
+KEYS = ("rotated_built", "static_built", "rotated_span_ideal", "static_span_ideal")
+
+
+def fine_rotation_record(rows, single, command, profile_count):
+    def worst(values):
+        return max(values.values(), key=abs)
+
+    def mean_worst(key):
+        return float(np.mean([abs(worst(row[key])) for row in rows]))
+
+    text = [
+        "# Fine rotation in the model",
+        "",
+        "The fine array's 64 elements each have their own steering pair. Under configuration j, element e",
+        "takes place (e - 8j) mod 64 of the static order, and place p serves fine bit floor(log2(p + 1)),",
+        "so over the eight configurations every element serves every bit. Without the rotation each fine",
+        "bit keeps its own elements, and its error is the same under all 64 pairs. Here we run the model",
+        "bench's search over the same block simulations with the product controller and with a copy in",
+        "build/ whose elements keep the static order, to show what the rotation buys.",
+        "",
+        f"Made by {command}.",
+        "",
+        f"The block simulations are those of the model bench at the slow corner over {len(rows)} mismatch",
+        "samples, each block simulated as the target's configuration gives it (as extracted where it",
+        "has a layout key), and each sample's search uses the bench's own noise seeds. Each entry is the largest error of",
+        f"size of the INL estimate over the 1023 transitions, {profile_count} ADC profiles and both ranges, with",
+        "its sign, in LSB, full mode. The span is the fine array's whole current against two mean MSB",
+        "units. For the ideal span the elements and the unsteered current are scaled together until",
+        "they are exactly two mean MSB units, which leaves the elements' own mismatch in place.",
+        "",
+        "| sample | fine span (%) | rotated | static | rotated, ideal span | static, ideal span |",
+        "|---|---|---|---|---|---|",
+        *[f"| {row['sample']} | {row['span_pct']:+.3f} | " + " | ".join(f"{worst(row[key]):+.3f}" for key in KEYS) + " |"
+          for row in rows],
+        "| mean of size | | " + " | ".join(f"{mean_worst(key):.3f}" for key in KEYS) + " |",
+        "",
+        "The same search on the lower and upper range apart, worst of the samples:",
+        "",
+        "| range | rotated | static | rotated, ideal span | static, ideal span |",
+        "|---|---|---|---|---|",
+        *[f"| {RANGE_NAMES[upper]} | " + " | ".join(f"{max((row[key][upper] for row in rows), key=abs):+.3f}"
+                                                  for key in KEYS) + " |"
+          for upper in RANGES],
+        "",
+        "The noise sets most of these figures, so we also take the fine array's INL as the estimate sees",
+        "it from each sample's element currents alone. The fine residue of a transition is nearly the",
+        "same under every pair, so the estimate carries the fine output averaged over the configurations",
+        "that the mode runs. Its INL is taken against the line through fine codes 0 and 63, which",
+        "leaves the span error out, and is given in fine steps (one fine step is 0.70 ADC LSB).",
+        "",
+        "| sample | static | rotated, full mode | rotated, quick mode |",
+        "|---|---|---|---|",
+        *[f"| {row['sample']} | {row['inl']['static']:.3f} | {row['inl']['rotated']:.3f} | {row['inl']['quick']:.3f} |"
+          for row in rows],
+        "",
+        f"One element 5% high: the ideal stimulus (tests/cases/model_ideal.txt) with element {HIGH_ELEMENT} at",
+        f"{HIGH_FACTOR:.2f} times its current, with the ADC's noise and without stimulus noise. Its fine INL is",
+        f"{single['inl']['static']:.3f} fine steps in the static order, {single['inl']['rotated']:.3f} rotated over the full mode "
+        f"and {single['inl']['quick']:.3f} over",
+        "the quick mode. The worst errors of the estimate are:",
+        "",
+        "| stimulus | rotated | static |",
+        "|---|---|---|",
+        *[f"| {label} | {worst(single['rotated_' + name]):+.3f} | {worst(single['static_' + name]):+.3f} |"
+          for name, label in (("ideal", "ideal"), ("high", f"element {HIGH_ELEMENT} 5% high"))],
+        "",
+    ]
+    return "\n".join(text)
+
+
 def main(arguments):
     try:
         if arguments[:1] == ["--noise-floor"] and len(arguments) >= 6:
             parameters, count, record, command = arguments[1], int(arguments[2]), arguments[3], arguments[4]
             noise_floor(parameters, count, record, command, arguments[5:])
+        elif arguments[:1] == ["--fine-rotation"] and len(arguments) >= 5:
+            fine_rotation(arguments[1], arguments[2], arguments[3], arguments[4:])
         elif arguments and not arguments[0].startswith("-"):
             bench(arguments)
         else:
             print("usage: python3 -m dsmeas.model PROFILE [PROFILE ...]\n"
-                  "       python3 -m dsmeas.model --noise-floor PARAMETERS SEEDS RECORD COMMAND PROFILE [PROFILE ...]",
+                  "       python3 -m dsmeas.model --noise-floor PARAMETERS SEEDS RECORD COMMAND PROFILE [PROFILE ...]\n"
+                  "       python3 -m dsmeas.model --fine-rotation RUN RECORD COMMAND PROFILE [PROFILE ...]",
                   file=sys.stderr)
             return 2
     except (ModelError, BlockError, BenchAdcError, OSError, ValueError) as problem:

@@ -3,7 +3,7 @@
 VBP, VBPC, VCM and the outputs' common mode are held to the startup bench's bands, counted
 from the end of the ramp, against their values at the end of the quiet window. That window
 ends at the first trial, or at the edge on which the idle wait ends if a trial comes earlier.
-A trial is any change of T, F or D to a code other than the parked one, and a change counts
+A trial is any change of T, E or D to a code other than the parked one, and a change counts
 as early when it comes before the (2 + IDLE_CYCLES)th rising CLK edge after READY's last rise.
 """
 
@@ -39,11 +39,11 @@ SIGNALS = [
     ("t_vcm_us", ["v(xdut.xstimulus.vcm)"]),
     ("t_outcm_us", ["v(outp)", "v(outn)"]),
 ]
-CODE_LINES = ([f"v(xdut.t{unit})" for unit in range(64)] + [f"v(xdut.f{bit})" for bit in range(6)]
+CODE_LINES = ([f"v(xdut.t{unit})" for unit in range(64)] + [f"v(xdut.e{element})" for element in range(64)]
               + [f"v(xdut.d{bit})" for bit in range(3)])
 
-# Parked code: units 0 to 31 on, fine 16, dither 4
-PARKED = np.array([1] * 32 + [0] * 32 + [0, 0, 0, 0, 1, 0] + [0, 0, 1], dtype=bool)
+# Parked code: units 0 to 31 on, fine 16 in the static order (elements 15 to 30), dither 4
+PARKED = np.array([1] * 32 + [0] * 32 + [0] * 15 + [1] * 16 + [0] * 33 + [0, 0, 1], dtype=bool)
 
 
 class MeasurementError(Exception):

@@ -28,7 +28,17 @@ bit is 1 goes to SUMP, and SUMP's feedback resistor returns from OUTN, so OUTP -
 | ADC LSB | 0.488 mV | 0.244 mV |
 
 The fine step is 0.70 ADC LSB and the MSB step 22.4 ADC LSB on both ranges. The fine array spans
-exactly two MSB steps, and the 3-bit dither array adds 0 to 7 whole MSB steps.
+two MSB steps, and the 3-bit dither array adds 0 to 7 whole MSB steps.
+
+The fine array is a feed of two unit sources split into 64 equal elements, each with its own
+steering pair on one of the lines E[63:0]. The fine code d_L is still searched as 6 bits, but
+which elements carry each bit rotates with the configuration: element e takes place
+e' = (e - 8j) mod 64, place e' serves bit floor(log2(e' + 1)) (bit 0 is place 0, bit 1 places 1
+and 2, up to bit 5 on places 31 to 62), and place 63 always goes to SUMN. For example, under
+configuration 1 with d_L = 1 only element 8 is on. Over the 8 configurations bits 3, 4 and 5 take
+exactly 1/8, 1/4 and 1/2 of the feed, so the fine bits' mismatch averages out as the MSB
+array's does, and the quick mode keeps bits 4 and 5 exact. What remains is the feed's own
+difference from two MSB units, a span error that repeats every MSB step.
 
 For each pair of configuration j and dither level i the controller runs 6 MSB trials with the
 fine code held at 16, then 6 fine trials. Configuration j switches unit u on when
@@ -112,6 +122,8 @@ with an ADC whose offset exceeds about 50 mV on the upper range (the lowest code
 - The output common mode is 0.6 V from an internal bandgap. It stays within 25 mV at every
   corner and crossing without mismatch; over 30 mismatch seeds at tt and slow it was shown on the
   stage before revision B, and that record has not been made again.
+- The dither array's units need no particular match to the MSB units. A dither error shifts
+  the estimate of every transition alike, and the endpoint fit removes it.
 - IREF must flow into the pin. Its accuracy sets the full scale, which the endpoint fit removes.
 - The stimulus adds its own noise to the ADC's, and a slower drift below 32.6 Hz. Both are
   estimates from ngspice's .noise of the whole stimulus at the top of the ADC span, and both are

@@ -4,23 +4,23 @@ The model is a SystemVerilog model of the stimulus in the form of its equations.
 
     I_diff = sum over the 64 units of (2 T_u - 1) I_u
            + sum over the 3 dither groups of (2 D_g - 1) I_g
-           + sum over the 6 fine bits of (2 F_b - 1) I_b
-           - I_remainder
+           + sum over the 64 fine elements of (2 E_e - 1) I_e
+           - I_unsteered
 
-and applies the transfer curve of the selected range, a table of V_diff against I_diff with linear interpolation between its points. The remainder is the fine divider's 64th element, which always flows into SUMN. Two noise terms are added to V_diff, a fresh draw at every change of the code and a slow drift (see below). EN low gives a zero output. The model bench drives it with `rtl/ds_controller.sv`, unchanged, and reads its output with `model/ds_adc_model.sv`.
+and applies the transfer curve of the selected range, a table of V_diff against I_diff with linear interpolation between its points. The model takes E[63:0] from the controller as the hardware does, so the fine rotation is in the model without a rule of its own: under configuration j, element e serves place (e - 8j) mod 64 of the static order, place p serves fine bit floor(log2(p + 1)), and the controller keeps the element in place 63 low, in SUMN. The unsteered current is whatever part of the fine array's current no element moves, which is a few picoamperes of leakage in a sound array and a whole element's current for an element whose switch is wired to SUMN. Two noise terms are added to V_diff, a fresh draw at every change of the code and a slow drift (see below). EN low gives a zero output. The model bench drives it with `rtl/ds_controller.sv`, unchanged, and reads its output with `model/ds_adc_model.sv`.
 
 Every parameter comes from block simulations that the model bench runs at its own corner and mismatch sample, with the drawn array as extracted. Nothing is carried over from another run.
 
 ## Parameter file
 
-`ds_stimulus_model` reads the file named by `+stimulus=PATH` at time 0. Every line is a name and its values, and `#` starts a comment line. The run stops with `$fatal` when a file is missing, when a name is unknown or given twice, when a value is missing or extra, when a drift line's band is not one of the six, or when a curve does not rise. `tests/cases/model_ideal.txt` is the ideal set (every unit 250 nA, linear curves of 21.875 and 10.9375 kOhm, no noise). `tests/cases/model_drift.txt` is the same set with noise and drift of the size that the Design review of the Dryspan plan estimated at tt (Review after the specification stood, cases G3 and G4).
+`ds_stimulus_model` reads the file named by `+stimulus=PATH` at time 0. Every line is a name and its values, and `#` starts a comment line. The run stops with `$fatal` when a file is missing, when a name is unknown or given twice, when a value is missing or extra, when a drift line's band is not one of the six, or when a curve does not rise. `tests/cases/model_ideal.txt` is the ideal set (every unit 250 nA, every fine element 7.8125 nA, linear curves of 21.875 and 10.9375 kOhm, no noise). `tests/cases/model_drift.txt` is the same set with noise and drift of the size that the Design review of the Dryspan plan estimated at tt (Review after the specification stood, cases G3 and G4).
 
 | name | values | meaning |
 |---|---|---|
 | unit0 to unit63 | A | thermometer unit currents |
 | dither0 to dither2 | A | dither groups of 1, 2 and 4 units |
-| fine0 to fine5 | A | fine bits, bit b made of 2^b elements |
-| remainder | A | the fine element that always flows into SUMN |
+| element0 to element63 | A | fine element currents, each steered by its own E[e] |
+| fine_unsteered | A | current of the fine array that flows into SUMN whatever E says |
 | noise_upper, noise_lower | V rms | noise of V(OUTP, OUTN) from 32.6 Hz to 1 GHz on each range |
 | drift_upper, drift_lower | Hz, Hz, V rms | F_LOW, F_HIGH and the noise of V(OUTP, OUTN) in that band, one line for each of the bands 0.03, 0.1, 0.3, 1, 3, 10 and 32.6 Hz |
 | curve_upper, curve_lower | A, V | one point of a range's transfer curve, I_diff rising |
@@ -66,11 +66,11 @@ The true INL of a profile is its transitions by the endpoint fit of T_1 and T_10
 
 | deck | what it gives |
 |---|---|
-| arrays.sp | every unit, dither group and fine bit switched high alone, summing nodes at 0.6 V; each current is half the step of I(SUMP) - I(SUMN), the remainder follows from the all-low point, and half the arrays' total is the common-mode current of the next deck |
+| arrays.sp | every unit, dither group and fine element switched high alone, summing nodes at 0.6 V; each current is half the step of I(SUMP) - I(SUMN), the unsteered current follows from the all-low point, and half the arrays' total is the common-mode current of the next deck |
 | transfer.sp | ds_bias, ds_vcm, ds_ota and ds_feedback with 2 pF per side, fed at the summing nodes with the arrays' common-mode current and a staircase of I_diff from -20 to +20 uA in 33 stairs (the widest code is +-18.25 uA), each stair read once settled |
 | stimulus_noise.sp | .noise of V(OUTP, OUTN) of the whole stimulus on each range, arrays included, at the top of the ADC span (56 units, dither 3, fine 16), from 0.01 Hz to 2 GHz |
 
-The arrays deck is a DC sweep, because a transient over the same 74 codes took 216 s at slow with the extracted array and the sweep takes 12 s. The stage's operating point at slow once came out of gmin and source stepping in a stray state (outputs and summing nodes near 0.27 V), which the bandgap's start-up kick held; the kick now pulls VG towards the tap SA and the state is gone (`doc/failures/vcm-stray-state.md`). The transfer deck starts with EN high from time zero behind 1 kOhm and 1 pF, with the arrays' common-mode current on from time zero, so the run begins at the operating point with the power-on reset already released; with EN rising at 5 us some slow samples stopped with 'timestep too small' around READY's release (`doc/failures/bench-startup-stall.md`). Each stair is still read only with the outputs' common mode within 50 mV of 0.6 V (`doc/failures/model-transfer-start.md`). It ends on a stair at zero and writes its settled nodes, and the noise deck starts its operating point from them as `.nodeset` lines and fails unless its outputs sit near 0.6 V.
+The arrays deck is a DC sweep, because a transient over the same 74 codes took 216 s at slow with the extracted array and the sweep takes 12 s. It now has 132 points, one for each of the 64 units, 3 dither groups and 64 fine elements after the all-low one. A fine element may read anything from zero to 1.5 times its design value of 7.8 nA, so that an element that steers nothing reaches the model as it is, while a unit or dither group must be within a factor of 1.5 of its own. Each element is read with the others in SUMN, and its current moves a little with the mismatch of its own switch, so the 64 readings can add up to slightly more than the all-low total. The unsteered current then comes out negative, -1.2 nA in two slow samples, and it is allowed down to minus one element. The stage's operating point at slow once came out of gmin and source stepping in a stray state (outputs and summing nodes near 0.27 V), which the bandgap's start-up kick held; the kick now pulls VG towards the tap SA and the state is gone (`doc/failures/vcm-stray-state.md`). The transfer deck starts with EN high from time zero behind 1 kOhm and 1 pF, with the arrays' common-mode current on from time zero, so the run begins at the operating point with the power-on reset already released; with EN rising at 5 us some slow samples stopped with 'timestep too small' around READY's release (`doc/failures/bench-startup-stall.md`). Each stair is still read only with the outputs' common mode within 50 mV of 0.6 V (`doc/failures/model-transfer-start.md`). It ends on a stair at zero and writes its settled nodes, and the noise deck starts its operating point from them as `.nodeset` lines and fails unless its outputs sit near 0.6 V.
 
 The noise spectrum is integrated from 32.6 Hz to 1 GHz into `noise_upper` and `noise_lower`, because the ADC's sampler sees the stage's noise up to its own bandwidth, and over each of the six bands from 0.03 to 32.6 Hz into the drift lines.
 
@@ -87,10 +87,11 @@ The noise spectrum is integrated from 32.6 Hz to 1 GHz into `noise_upper` and `n
 | clipped_searches | searches that ended at an end of their MSB or fine range |
 | noise_upper_lsb, noise_lower_lsb | stimulus noise from 32.6 Hz to 1 GHz in ADC LSB rms |
 | drift_upper_uv, drift_lower_uv | rms of the drift term, 0.03 to 32.6 Hz, in uV, and drift_upper_lsb and drift_lower_lsb in ADC LSB |
-| unit_sigma_pct, fine_span_pct, fine_bits_span_pct | unit sigma, fine total against two mean units, and the span of the fine code 0 to 63 against two mean MSB steps |
+| unit_sigma_pct, fine_span_pct | unit sigma, and the fine array's whole current against two mean units |
+| fine_elements_span_pct, fine_element_sigma_pct | the 64 elements' sum against two mean units, and the elements' sigma |
 | blocks_cpu_s, compile_cpu_s, model_cpu_s | CPU seconds of the block simulations, the Verilator build and the model runs |
 
-Another bench can use the same parts. `dsmeas.blocks.run_blocks(folder)` runs every block simulation at the corner and sample of SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD and returns the parameter file's path with its figures, and `dsmeas.model.evaluate_codes(parameters, codes, folder)` returns the model's V_diff without noise for a list of (range, T as an integer, F, D). The latter runs `model/tb_codes.sv` in Icarus.
+Another bench can use the same parts. `dsmeas.blocks.run_blocks(folder)` runs every block simulation at the corner and sample of SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD and returns the parameter file's path with its figures, and `dsmeas.model.evaluate_codes(parameters, codes, folder)` returns the model's V_diff without noise for a list of (range, T and E as integers, D). `dsmeas.model.fine_elements(code, configuration)` gives E for a fine code under a configuration, and the agree bench uses configuration 0, because its transistor deck drives the fine array in the static order. The latter runs `model/tb_codes.sv` in Icarus.
 
 ## Tests
 
@@ -113,6 +114,12 @@ The figures below come from the model, run by hand at slow on mismatch samples 1
 
 The lower range is the worse one, and with the drift of the design review's estimate it misses the 0.4 LSB row on both samples. That drift belonged to the stage before its revision B. The same two samples run through the model bench itself on the revised stage, whose block simulations integrate the noise of the whole stimulus to 1 GHz and write its drift (`signoff sim signoff/dryspan.toml model --corner slow --samples 2`, ds_msb_array extracted, the other blocks schematics), read 0.21 and 0.27 LSB on the upper range and 0.22 and 0.31 LSB on the lower one, quick mode 0.61 to 0.89 LSB, with a stimulus noise of 0.087 and 0.110 LSB rms and a drift of 0.033 and 0.045 LSB rms on the upper and lower range. The quick mode's error is near one LSB, because four pairs without dither average neither the noise nor the fine quantization.
 
-With the planted fault F2 (`tests/faults/fine_top_bit_three_quarters.patch`, eight of the top fine bit's 32 elements wired to the remainder) applied to the netlist of sample 1, the same block simulations read a fine code span 12.8% short, and the model read 6.30 LSB on the upper range and 6.50 LSB on the lower one with the drift term.
+### With the fine rotation
 
-A sample took 35 to 39 s of CPU for those block simulations, 20 to 23 s to build the model in Verilator and 22 to 25 s for the 16 runs of the controller, against 11 to 13 s for the 8 runs of the upper range alone before. The drift term adds about 2% to a run.
+The model row was run again once the fine array had its 64 steered elements and the controller rotated them (`signoff sim signoff/dryspan.toml model --corner slow --samples 20`, on a copy of the configuration whose cell lists hold the new ds_fine_element, with ds_msb_array as extracted and the other blocks, the fine array included, as schematics). Over the 19 samples that gave a figure the model read 0.219 to 0.294 LSB, 0.187 to 0.286 LSB on the upper range and 0.201 to 0.294 LSB on the lower one, so the 0.4 LSB row is met and the 0.25 LSB stretch in 10 of the 19 samples. The quick mode read 0.66 to 0.93 LSB, and no search clipped. Before the rotation the same row read 0.212 to 0.340 LSB, with the stretch missed in 16 of 20 samples. Sample 18 gave no figure: the transfer deck's operating point failed at slow in every form ngspice tries, and the deck's loop ran the failed analysis again until the run was stopped, as in `doc/failures/dc-bench-seed-operating-point.md`. The transfer deck does not contain the fine array, and sample 18 passed before the fine array changed, so the new devices most likely moved that sample's mismatch draws onto a stage that does not start.
+
+The elements themselves read 0.85 to 1.30% sigma at slow, and the fine array's whole current lies within -0.72 to +0.33% of two mean units. `make fine-rotation` runs the same search with a copy of the controller that keeps the static order, and its record, `doc/fine_rotation.md`, gives what the rotation buys. With the noise of the model bench the difference hides under the noise in five samples, but the fine INL that the estimate carries falls by about a factor of ten.
+
+With the planted fault F2 (`tests/faults/fine_elements_to_sumn.patch`, eight elements whose SUMP-side switch is wired to SUMN) applied to a copy of the same tree, the model bench over the same 20 samples at slow read the eight elements at zero, so the 64 elements' sum came out 12.0 to 13.2% short of two mean units, and the model read 2.18 to 3.46 LSB over the 19 samples that gave a figure. Sample 10 gave none there, because its transfer deck stopped with 'timestep too small' on the lower range at slow, while sample 18 ran.
+
+In the run with the fine rotation a sample took 47 to 150 s of CPU for its block simulations (the arrays deck now has 132 points), 17 to 23 s to build the model in Verilator and 14 to 19 s for the 16 runs of the controller.
