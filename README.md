@@ -18,7 +18,7 @@ Fully Digital-Compatible BIST Strategy" (IEEE Transactions on Instrumentation an
                      ds_feedback: Rf from OUTN to SUMP and from OUTP to SUMN, halved when RANGE = 0
 
  CLK, EN, RANGE, QUICK, K[9:0] --> ds_controller <-- ADC_CODE[9:0] (sampled on CLK, latency L)
-                                    +--> T[63:0], F[5:0], D[2:0] to the arrays
+                                    +--> T[63:0], E[63:0], D[2:0] to the arrays
                                     +--> SUM[17:0], DONE, CLIP
 ```
 
@@ -145,9 +145,13 @@ The unit source is a 2/16 um PMOS (32 um2, about 0.4% current sigma) with a 2/4 
 2/0.25 um steering pair. The fine array is fed by two single 2/16 um devices, the unit's own
 source, so that its total has no systematic error against two units. Its feed splits into 64
 equal 0.5/40 um elements whose gates sit at VBPC, so the elements are also the feed's cascode and
-hold it within 5 mV of a unit's source drain voltage. Bit k takes 2^k elements and the last one
-always goes to SUMN. Every element has the same diffusions and the same oxide, so junction
-leakage and gate current divide with the bit weights and leave the carry alone at 125 C.
+hold it within 5 mV of a unit's source drain voltage. Every element has its own steering pair
+(two equal 0.15/0.13 um switches) and inverter, on its own line of E[63:0]. In configuration j,
+element e takes place (e - 8j) mod 64 of the bit order, in which bit k takes 2^k places and the
+last place always goes to SUMN, so over the 8 configurations every element serves every bit and
+the fine bits' mismatch averages out as the MSB array's does. Every element has the same
+diffusions and the same oxide, so junction leakage and gate current divide with the bit weights
+and leave the carry alone at 125 C.
 
 ds_bias derives VBP and VBPC from a replica of 16 units in a self-biased wide-swing cascode. The
 replica's drain sits at VBP (0.48 to 0.85 V over the corners) rather than at VCM, so there is no
@@ -186,7 +190,7 @@ and its mirrors' by 5 to 7, so its pair is 16/16 um and its mirrors 12/24 um. Th
 has diode loads and so little gain into the folded branches, so every NMOS on the OTA's VBN line
 is long (8 um now), and the CMFB pair is 8/4 um (`doc/failures/common-mode-mismatch.md`).
 
-## Drawn array
+## Drawn arrays
 
 ds_msb_array is drawn by `layout/ds_msb_array.tcl`, a Magic script that `make layout` runs into
 `build/layout/ds_msb_array.gds`. One unit cell (23.0 x 8.6 um) is placed 64 times in an 8 x 8 grid
@@ -195,14 +199,29 @@ inside a ring of dummy units, 236 x 91 um in all. Unit 8g + i sits at column g x
 consecutive units, has exactly one unit in every row and every column, and its centroid at the
 array's centre. The script prints the offset of every class and group, all zero. VBP and VBPC run
 along the rows on Metal2, SUMP and SUMN along both sides of each column on Metal3 with equal
-lengths, and the 64 control lines enter from the bottom edge. The fine and dither arrays are not
-drawn yet.
+lengths, and the 64 control lines enter from the bottom edge.
 
-![ds_msb_array](doc/ds_msb_array.png)
+ds_fine_array (`layout/ds_fine_array.tcl`, 103 x 109 um) holds its 64 elements in two mirrored
+columns of 32 rows, with the two feed devices in the centre row and a dummy row at the top and
+bottom. The even groups of 8 fill the lower half and each odd group is their mirror through the
+centre, so every class of elements e mod 8, which the rotation moves through the bit order
+together, is point-symmetric about the feed pair. The script prints each class's centroid
+offset, all zero. Each element's E line enters on Metal2 at its own row's outer edge.
 
-`signoff/ds_msb_array.toml` signs the array off on its own: DRC, LVS, extraction and the unit
-currents of the extracted array over 10 samples. In `signoff/dryspan.toml` every bench simulates
-the extracted array with the other blocks as schematics.
+ds_dither_array (`layout/ds_dither_array.tcl`, 121 x 50 um) places seven units of the MSB array's
+cell in a 3 x 3 grid inside a ring of dummies: D0 in the centre, D1's two units beside it and
+D2's four at the corners, with dummies in the grid's two free places, so every group's centroid is at the centre. Its units need no match to
+the MSB units, because a dither error shifts every estimate alike and the endpoint fit removes it.
+
+| ds_msb_array | ds_fine_array | ds_dither_array |
+|---|---|---|
+| ![ds_msb_array](doc/ds_msb_array.png) | ![ds_fine_array](doc/ds_fine_array.png) | ![ds_dither_array](doc/ds_dither_array.png) |
+
+Each array is signed off on its own by `signoff/ds_msb_array.toml`, `signoff/ds_fine_array.toml`
+and `signoff/ds_dither_array.toml`: DRC, LVS, extraction, the unit or element currents of the
+extracted array over 10 mismatch samples and without mismatch at every corner, and a planted
+layout fault that LVS must catch. In `signoff/dryspan.toml` every bench simulates the three
+extracted arrays with the other blocks as schematics.
 
 ## Datasheet, model and controller
 
@@ -237,7 +256,7 @@ failures among them. `make cm-seeds` runs the dc bench over 30 mismatch seeds at
 both ranges into `doc/common_mode_seeds.md`, `make crossings` runs the settle, loop, startup,
 carry and dc benches once at the crossings of `sweeps/crossings.toml` into `doc/crossings.md`,
 and `make model-noise-floor` runs the model over 20 noise seeds without mismatch into
-`doc/model_noise_floor.md`. `make picture` redraws `doc/ds_msb_array.png` from the layout, and
+`doc/model_noise_floor.md`. `make fine-rotation` runs the model bench at slow over 5 samples with the fine rotation and with a copy of the controller that keeps the static fine order, and with the fine span made ideal, into `doc/fine_rotation.md`. `make picture` redraws the three arrays' pictures in `doc/` from their layouts, and
 `make plots` draws the datasheet's plots into `doc/plots/` from the run folders of the last
 `signoff run signoff/dryspan.toml`. The plots need matplotlib (Debian's python3-matplotlib, with
 `PLOT_PYTHON=/usr/bin/python3` where the default python3 lacks it).
@@ -248,7 +267,7 @@ and `make model-noise-floor` runs the model over 20 noise seeds without mismatch
 |---|---|
 | xschem/ | one schematic and symbol per block |
 | spice/ | ds_stimulus and dryspan, the SPICE levels above the cells |
-| layout/ | the Magic script that draws ds_msb_array, and the script of its picture |
+| layout/ | the Magic scripts that draw the MSB, fine and dither arrays, and the script of their pictures |
 | rtl/ | ds_controller |
 | sim/ | the controller's wrapper for ngspice's d_cosim |
 | model/ | the real-number models of the stimulus and the ADC, their testbenches, and the block decks of the model's parameters |

@@ -1,0 +1,32 @@
+# Fine span at fast with one steering pair per element
+
+With every fine element on its own steering pair, the carry bench without mismatch reads a fine
+span of +0.553% against two mean MSB units at fast (ff, 1.32 V, 125 C) in the clean-clone CI run
+of de24f7c, over the 0.27% of the row fine_span_corners. The same bench read +0.18% at fast with
+the fine array of seven steering pairs (clean-clone CI run of 3cf0893). At tt and slow nothing
+moved: -0.158% and -0.089%, against -0.159% and -0.09% before.
+
+## What the runs show
+
+| run at fast, no mismatch | span error |
+|---|---|
+| fine array as extracted (`signoff sim signoff/dryspan.toml carry --corner fast --samples 0`) | +0.5535% |
+| fine array as schematic (the same with `--schematic`) | +0.5504% |
+| schematic, the two switches of every element given explicit junction areas and perimeters hundreds of times smaller | +0.5503% |
+| the same, and the element's own drain too | +0.5501% |
+
+The last two runs were copies of the schematic run's folder with ds_fine_element's devices
+edited by hand, run directly with ngspice 45 on one thread. The error needs a current at 125 C
+of about 30 pA an element beyond what the MSB units carry, which lands in each element's
+steered node and follows it, yet the diffusion junctions at that node do not carry it. The
+extraction adds nothing, so the cause is in the devices of the schematic. Candidates not yet
+checked by a run are the gate-induced leakage of the off switch, whose gate sits 0.7 V above
+its source at the element's node, and the inverter's drain junctions, which sit on the gate
+line and should not reach the node.
+
+## Status
+
+Not fixed. The row stays on the pending list with its figure. The next run is an operating
+point at fast with every element steered one way and `show all`, to read each device's terminal
+currents at the element's node (as the kit notes describe for small currents), then a switch of
+another size or type if the off switch is the source.
