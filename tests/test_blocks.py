@@ -182,6 +182,8 @@ class TransferStartTest(unittest.TestCase):
         self.assertIn("vdd vdd 0 {vdd}\n", decks[0])
         self.assertIn("icmp 0 sump 8.8e-06\n", decks[0])
         self.assertIn("vdd vdd 0 pwl(0 0 10u {vdd})", decks[1])
+        # ngspice lowercases paths in control commands, so the node file is named without a folder
+        self.assertIn("\nwrnodev transfer_upper.nodes\n", decks[0])
         self.assertIn("full start: no operating point", message)
         self.assertIn("ramp start: stalled at 32 us", message)
 

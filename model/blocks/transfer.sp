@@ -99,6 +99,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(stair) v(outp) v(outn)
+* ngspice lowercases a path in a control command, so the file is named within the run folder
 wrnodev $nodes
 .endc
 .end

@@ -286,7 +286,7 @@ def simulate_transfer(folder, header, netlist, upper, common):
     problems = []
     for start, supply, feed in TRANSFER_STARTS:
         deck = fill("transfer.sp", folder, name if start == "full" else f"{name}_{start}", {
-            "header": header, "netlist": netlist, "upper": upper, "nodes": nodes,
+            "header": header, "netlist": netlist, "upper": upper, "nodes": os.path.basename(nodes),
             "supply": supply, "feed": feed.format(common=number(common))})
         try:
             ngspice(deck, folder, ["transfer.dat", nodes])

@@ -29,115 +29,121 @@ the current into the stage is constant and the NMOS sinks take half of it from e
 ## Results
 
 The figures below come from ngspice, or from the real-number model fed by ngspice at the same
-corner and sample. They come from a run of `.ci/run` on a clean clone of commit 3cf0893 with an
-empty HOME ("CI 3cf0893"), which exited 0: `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN,
-with the six rows of signoff/pending missed and the three planted faults F1, F2 and F4 caught,
-and `signoff run signoff/ds_msb_array.toml` ended SIGNOFF PASS. The commits after it change only
-documents and signoff/pending. Planted fault F1 read 571.8 mV of common-mode error at fast on the
-lower range in a patched copy of 856b80b, whose code is that of 3cf0893 (`signoff sim
-signoff/dryspan.toml dc --corner fast --at upper=0`), where V_diff still crept and the full scale and bend went unmeasured
-(`doc/failures/dc-fault-unsettled.md`). In every transistor figure ds_msb_array is
-simulated as extracted from its layout and every other block as its schematic with estimated
-wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors
-high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's mismatch models with
-fixed seeds. A figure under both ranges is the worse of the two.
+corner and sample. They come from a run of `.ci/run` on a clean clone of commit 6178bd3 with an
+empty HOME ("CI 6178bd3"): `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with the rows of
+signoff/pending missed and the three planted faults F1, F2 and F4 caught, and the sign-offs of
+the three drawn arrays ended SIGNOFF PASS. In every transistor figure ds_msb_array, ds_fine_array
+and ds_dither_array are simulated as extracted from their layouts and every other block as its
+schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's
+mismatch models with fixed seeds. A figure under both ranges is the worse of the two.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | CI 3cf0893 |
-| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | CI 3cf0893 |
-| function: searches found (of 12), missing code 511 (project row) | at least 12 | 12 | 12 | 12 | CI 3cf0893 |
-| function: mid-scale INL estimate error, missing code 511 (project row) | at most 1.0 LSB | 0.15 | 0.13 | 0.19 | CI 3cf0893 |
-| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.630 | CI 3cf0893 |
-| dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 3cf0893 |
-| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 3cf0893 |
-| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 3cf0893 |
-| loop: differential phase margin, both ranges | at least 55 deg | 92.0 | 98.5 | 85.8 | CI 3cf0893 |
-| loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 3cf0893 |
-| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 60.9 | 72.2 | CI 3cf0893 |
-| startup: bias settled after EN | at most 50 us | 23.9 | 22.3 | 27.3 | CI 3cf0893 |
-| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 0 | 12.2 | 0 | CI 3cf0893 |
-| startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 3cf0893 |
-| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.8 | 12.8 | 14.7 | CI 3cf0893 |
-| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 3cf0893 |
-| carry: fine carry error without mismatch (project row) | within 0.05 fine step | -0.0001 | +0.015 | -0.003 | CI 3cf0893 |
-| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.18 | CI 3cf0893 |
-| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | CI 3cf0893 |
-| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.073 | | | CI 3cf0893 |
-| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.69 to +0.30% | | | CI 3cf0893 |
-| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI 3cf0893 |
-| model: INL estimation error, full mode, worse range, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.212 to 0.340 | | CI 3cf0893 |
-| model: the same, quick mode (printed) | | | 0.68 to 0.90 | | CI 3cf0893 |
-| model outside CI: INL estimation error, full mode, samples 1 and 2 | at most 0.4 LSB (0.25 stretch) | 0.240 to 0.271 | | 0.285 to 0.312 | model bench on commit 62939f9, whose circuits are those of 3cf0893, `signoff sim signoff/dryspan.toml model --corner tt,fast --samples 2` |
-| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0016 | 0.0003 | 0.0027 | CI 3cf0893 |
-| agree: fine span, model against transistors (project row) | within 0.05% | -0.0007 | +0.0004 | -0.0058 | CI 3cf0893 |
-| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.094 | 0.087 | 0.101 | CI 3cf0893 |
-| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI 3cf0893 |
-| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI 3cf0893 |
-| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI 3cf0893 |
-| logic: failures of the self-checking bench | 0 | 0 | | | CI 3cf0893 |
-| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI 3cf0893 |
-| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.093 ns | | | CI 3cf0893 |
+| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | CI 6178bd3 |
+| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | CI 6178bd3 |
+| function: searches found (of 12), missing code 511 (project row) | at least 12 | 12 | 12 | 12 | CI 6178bd3 |
+| function: mid-scale INL estimate error, missing code 511 (project row) | at most 1.0 LSB | 0.15 | 0.13 | 0.19 | CI 6178bd3 |
+| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.630 | CI 6178bd3 |
+| dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 6178bd3 |
+| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 6178bd3 |
+| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 6178bd3 |
+| loop: differential phase margin, both ranges | at least 55 deg | 91.3 | 97.5 | 85.2 | CI 6178bd3 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 6178bd3 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 6178bd3 |
+| startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 6178bd3 |
+| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 6178bd3 |
+| startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 6178bd3 |
+| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 6178bd3 |
+| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 6178bd3 |
+| carry: fine carry error without mismatch (project row) | within 0.05 fine step | +0.0015 | +0.0019 | +0.0014 | CI 6178bd3 |
+| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.55 (pending) | CI 6178bd3 |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | CI 6178bd3 |
+| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.085 | | | CI 6178bd3 |
+| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.73 to +0.72% | | | CI 6178bd3 |
+| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI 6178bd3 |
+| model: INL estimation error, full mode, worse range, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.202 to 0.295 | | CI 6178bd3 |
+| model: the same, quick mode (printed) | | | 0.65 to 0.86 | | CI 6178bd3 |
+| model: INL estimation error without mismatch (project row) | at most 0.4 LSB | 0.221 | 0.225 | 0.332 | CI 6178bd3 |
+| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0019 | 0.0003 | 0.0031 | CI 6178bd3 |
+| agree: fine span, model against transistors (project row) | within 0.05% | +0.0072 | +0.0076 | -0.0155 | CI 6178bd3 |
+| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.093 | 0.087 | 0.101 | CI 6178bd3 |
+| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI 6178bd3 |
+| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI 6178bd3 |
+| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI 6178bd3 |
+| logic: failures of the self-checking bench, T, E and D checked every cycle | 0 | 0 of 621320 | | | CI 6178bd3 |
+| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI 6178bd3 |
+| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.092 ns | | | CI 6178bd3 |
+| ds_msb_array: unit-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1% | 0.47 | | | CI 6178bd3 |
+| ds_fine_array: element-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1.25% | 1.10 | | | CI 6178bd3 |
+| ds_dither_array: unit-current sigma from its groups, worst of 10 samples (own sign-off) | at most 1% | 0.63 | | | CI 6178bd3 |
 
 The function bench runs the whole stimulus on transistors with the controller in d_cosim
 (Icarus), QUICK = 1, L = 1, upper range, and k = 1, 512 and 1023 in turn against a bench ADC with
 a known INL (a bow of 2.0 LSB at mid-scale, and a missing code 511, both typed into
-`tests/cases/`). A run took 1270 to 1429 s of analysis in CI 3cf0893.
+`tests/cases/`). The element-current limit of the fine array follows from the carry row: the
+major carry sets 32 elements against the other 31 and the remainder, so its sigma in fine steps
+is about eight element sigmas, and 0.1 fine step allows 1.25% an element.
+
+With the fine rotation the estimate no longer carries the fine bits' mismatch: over 5 samples at
+slow the fine INL that it sees fell from 0.046 to 0.103 fine steps in the static order to 0.005
+to 0.009 rotated, and one element 5% high from 0.025 to 0.005 fine steps (`make fine-rotation`,
+`doc/fine_rotation.md`, on the rotation's first cut with the fine array as a schematic). The worst
+estimate error moved by less than the spread between noise seeds, because the noise now sets it:
+the model row reads 0.202 to 0.295 LSB against 0.212 to 0.340 LSB before, and its 0.25 LSB
+stretch is missed in 12 of the 20 samples (`doc/attempts/model-stretch.md`).
 
 The rows on the pending list are the noise and drift rows on both ranges, the fine span over 30
-samples, the I-to-V bend at fast, and three open items without a colon: the 30-seed common-mode
-record, in which two runs at slow found no operating point (see below), the startup bench at one
-crossing (see below), and the 90 uW power stretch row, which gates nothing but is missed. The
-stimulus noise fell from 0.40 and 0.69 LSB rms at tt (upper and lower range, the same measure on
-the stage before revision B) to 0.094 and 0.124, after seven recorded attempts on revision B
-(`doc/attempts/stimulus-noise.md`). The power stretch row of 90 uW is missed at 107.5 uW: output
-stages of 12 and 14 uA read 83 uW but an I-to-V bend of 0.6 to 0.7 LSB at fast, 30 uA lost the
-top of the span in the function bench at slow for a reason not yet found, and 22 uA, the design
-taken in, reads 0.053 LSB of bend at fast, so the bend row is pending at fast as well. The model
-row is met on both ranges with real noise and drift, 0.212 to 0.340 LSB over the 20 samples at
-slow; its 0.25 LSB stretch is missed in 16 of them.
+samples and, since every fine element has its own steering pair, at fast without mismatch
+(`doc/failures/fine-span-hot.md`, cause not yet found), the I-to-V bend at fast, and four open
+items without a colon: the 30-seed common-mode record, the startup bench at one crossing, and the
+two stretch rows of power (107.5 against 90 uW) and of the model. The bandgap's margin at slow
+reads 55.7 deg where CI 3cf0893 printed 60.9 deg: the older figure came through ngspice's
+fallback transient, whose last steps stayed in the AC matrix (`doc/failures/vcm-margin-range.md`).
 
 A run that starts at full supply with EN high once left the bandgap at VCM = 0.27 V at slow,
 because its start-up kick joined the core's gate line to the diode node and held the core as a
 diode-connected mirror below the diodes' turn-on. The kick now goes to the 0.7 V_BE tap, and the
 startup bench started that way settles at every corner (`doc/failures/vcm-stray-state.md`).
 
-`make model-noise-floor` was run again on commit 082cbbe, whose circuits are those of the final
-commit (`doc/model_noise_floor.md`). Over 20 noise seeds at slow without mismatch the model reads at most 0.282 LSB, with a mean of the per-seed worst of 0.240 LSB. 
+`make model-noise-floor` was run on commit 082cbbe, before the fine rotation (`doc/model_noise_floor.md`). Over 20 noise seeds at slow without mismatch the model reads at most 0.282 LSB, with a mean of the per-seed worst of 0.240 LSB.
 
-`make crossings` was run again on commit 082cbbe, whose circuits and crossing benches are those of the final commit, for all five of its benches (`doc/crossings.md`). Settling stays within 14.0 us, the loop margins at least 84.5, 73.9 and 55.8 deg (the bandgap's at fs, 1.32 V, -40 C, again the thinnest), the common-mode error within 4.2 mV and the carry within its rows. The I-to-V bend reads 0.057 and 0.046 LSB at ff, 1.08 V, 125 C, over the 0.04 LSB row as at fast, and 0.028 at ff, 1.32 V, 125 C. The startup bench at sf, 1.32 V, -40 C, started by EN, ran 13 minutes without finishing and was stopped; started at full supply at the same crossing it settled (`doc/failures/bench-startup-stall.md`, and an open item).
+`make crossings` was run on commit 082cbbe, whose stage is that of the final commit, for all five of its benches (`doc/crossings.md`), before the fine rotation and before the loop bench's fix for the bandgap. Settling stays within 14.0 us, the loop margins at least 84.5, 73.9 and 55.8 deg, the common-mode error within 4.2 mV and the carry within its rows. With the fixed loop bench the bandgap reads 55.8, 57.2 and 60.3 deg at the cold crossings fs, sf and ss with bcs passives on the upper range, so 55.8 deg at fs, 1.32 V, -40 C stays the thinnest. The I-to-V bend reads 0.057 and 0.046 LSB at ff, 1.08 V, 125 C, over the 0.04 LSB row as at fast. The startup bench at sf, 1.32 V, -40 C, started by EN, ran 13 minutes without finishing and was stopped (`doc/failures/bench-startup-stall.md`, and an open item).
 
-`make cm-seeds` was run on commit 3cf0893, beside its clean-clone CI run at the lowest priority (`doc/common_mode_seeds.md`). Of its 120 dc runs over 30 seeds at tt and slow on both ranges, 118 read the output common mode within the 25 mV row, the worst +13.1 mV at slow on the upper range (seed 8). Seed 24 at slow on the lower range and seed 13 at slow on the upper range found no operating point, and the dc deck then ran the failed analysis again until the bench's 60-minute limit; neither fault is fixed, and both stay open (`doc/failures/dc-bench-seed-operating-point.md`).
+`make cm-seeds` was run on commit 3cf0893 (`doc/common_mode_seeds.md`). Of its 120 dc runs over 30 seeds at tt and slow on both ranges, 118 read the output common mode within the 25 mV row, the worst +13.1 mV at slow on the upper range (seed 8). Seed 24 at slow on the lower range and seed 13 at slow on the upper range found no operating point, and the dc deck then ran the failed analysis again until the bench's limit. The dc deck now starts from a 10 us supply ramp with a 1 TOhm shunt and ends a run whose transient stops short, and the two seeds then read -1.8 and -7.0 mV in direct runs; the record has not been made again (`doc/failures/dc-bench-seed-operating-point.md`). The model's transfer deck starts at full supply and, where that start fails, from the same ramp.
 
 ### Run time, bench by bench
 
-Minutes of wall time a bench took in CI 3cf0893, summed over its runs and for its longest run,
-with 8 runs at a time on the 8 cores of this machine and, from 40 minutes in, the 120 dc runs of
-`make cm-seeds` beside them at the lowest priority (nice 19); each run is one ngspice or command
-on one thread. A run's time is taken from its folder, from its command file to its last file.
+Minutes of wall time a bench took in the clean-clone CI run of de24f7c, whose benches and circuits
+are those of 6178bd3, summed over its runs and for its longest run, with 8 runs at a time on the
+8 cores of this machine; each run is one ngspice or command on one thread. A run's time is taken
+from its folder, from its command file to its last file. The numbers before the cuts are those
+of CI 3cf0893.
 
-| bench | runs | minutes, all runs | minutes, longest run |
-|---|---|---|---|
-| function | 6 | 136.7 | 23.9 |
-| model | 20 | 50.1 | 5.2 |
-| dc | 6 | 35.4 | 7.0 |
-| unit | 10 | 19.9 | 2.1 |
-| loop | 6 | 19.8 | 8.8 |
-| agree | 3 | 17.9 | 6.6 |
-| settle | 6 | 12.8 | 2.8 |
-| carry | 33 | 8.0 | 0.3 |
-| flow | 1 | 7.8 | 7.8 |
-| startup | 6 | 2.9 | 1.1 |
-| ramp | 3 | 2.7 | 1.1 |
-| logic | 1 | 1.5 | 1.5 |
-| power | 1 | 0.9 | 0.9 |
-| reset | 1 | 0.0 | 0.0 |
+| bench | runs | minutes, all runs | minutes, longest run | all runs in CI 3cf0893 |
+|---|---|---|---|---|
+| function | 6 | 60.9 | 11.6 | 136.7 |
+| model | 23 | 54.0 | 3.8 | 50.1 (20 runs) |
+| dc | 6 | 28.9 | 5.8 | 35.4 |
+| loop | 6 | 12.4 | 5.1 | 19.8 |
+| agree | 3 | 12.2 | 4.5 | 17.9 |
+| settle | 6 | 9.2 | 2.1 | 12.8 |
+| unit | 10 | 8.1 | 0.9 | 19.9 |
+| carry | 33 | 5.7 | 0.2 | 8.0 |
+| flow | 1 | 3.8 | 3.8 | 7.8 |
+| startup | 6 | 2.5 | 0.7 | 2.9 |
+| ramp | 3 | 1.8 | 0.7 | 2.7 |
+| logic | 1 | 1.6 | 1.6 | 1.5 |
+| power | 1 | 0.7 | 0.7 | 0.9 |
+| reset | 1 | 0.0 | 0.0 | 0.0 |
 
-The whole `.ci/run` took 79.4 minutes, against the 80 that the stage's revision B may take: the
-build and the tests about 1, the spec group 51.2, the three planted faults 23.8 and the sign-off
-of ds_msb_array 3.6. The function bench's runs with the missing-code case are the last ones that
-the sign-off starts, so they set the spec group's end, and the fault F2 runs the model bench's 20
-samples again (`doc/failures/bench-run-time.md`).
+The whole `.ci/run` of de24f7c took 34 minutes, against 79.4 for CI 3cf0893: the spec group 29,
+the three planted faults 4 and the drawn arrays' sign-offs beside them. The function bench runs
+with ngspice's own transient tolerance although bridges are present (`set xtrtol=7`), a 1 us
+falling clock edge and 1 us edges on the bench ADC's code outputs, and KLU, with every figure
+unchanged; the bandgap's AC runs in the loop bench skip the fallback transient. F1 is judged on
+the startup bench's common-mode row and F2 on the model row without mismatch, three short runs
+each in place of 6 and 20 (`doc/failures/bench-run-time.md`).
 
 ## Design notes
 
