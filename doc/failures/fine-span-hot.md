@@ -24,6 +24,11 @@ checked by a run are the gate-induced leakage of the off switch, whose gate sits
 its source at the element's node, and the inverter's drain junctions, which sit on the gate
 line and should not reach the node.
 
+An operating point at fast of one element alone, steered into SUMP with both summing nodes held
+at 0.6 V and fed by one unit source (build/work_int/hotop, ngspice 45), passed 80.79 nA into SUMP
+and 10 pA through the off switch into SUMN. Leakage through the off switch works against the span,
+so it does not explain a span that is too large either.
+
 ## Status
 
 Not fixed. The row stays on the pending list with its figure. The next run is an operating
