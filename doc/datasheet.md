@@ -148,48 +148,48 @@ under both ranges is the worse of the two.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | CI 6178bd3 |
-| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | CI 6178bd3 |
-| function: searches found (of 12), missing code 511 (project row) | at least 12 | 12 | 12 | 12 | CI 6178bd3 |
-| function: mid-scale INL estimate error, missing code 511 (project row) | at most 1.0 LSB | 0.15 | 0.13 | 0.19 | CI 6178bd3 |
-| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.630 | CI 6178bd3 |
-| dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 6178bd3 |
-| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 6178bd3 |
-| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 6178bd3 |
-| loop: differential phase margin, both ranges | at least 55 deg | 91.3 | 97.5 | 85.2 | CI 6178bd3 |
-| loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 6178bd3 |
-| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 6178bd3 |
-| startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 6178bd3 |
-| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 6178bd3 |
-| startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 6178bd3 |
-| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 6178bd3 |
-| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 6178bd3 |
-| carry: fine carry error without mismatch (project row) | within 0.05 fine step | +0.0015 | +0.0019 | +0.0014 | CI 6178bd3 |
-| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.55 (pending) | CI 6178bd3 |
-| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | CI 6178bd3 |
-| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.085 | | | CI 6178bd3 |
-| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.73 to +0.72% | | | CI 6178bd3 |
-| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI 6178bd3 |
-| model: INL estimation error, full mode, worse range, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.202 to 0.295 | | CI 6178bd3 |
-| model: the same, quick mode (printed) | | | 0.65 to 0.86 | | CI 6178bd3 |
-| model: INL estimation error without mismatch (project row) | at most 0.4 LSB | 0.221 | 0.225 | 0.332 | CI 6178bd3 |
-| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0019 | 0.0003 | 0.0031 | CI 6178bd3 |
-| agree: fine span, model against transistors (project row) | within 0.05% | +0.0072 | +0.0076 | -0.0155 | CI 6178bd3 |
-| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.093 | 0.087 | 0.101 | CI 6178bd3 |
-| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI 6178bd3 |
-| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI 6178bd3 |
-| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI 6178bd3 |
-| logic: failures of the self-checking bench, T, E and D checked every cycle | 0 | 0 of 621320 | | | CI 6178bd3 |
-| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI 6178bd3 |
-| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.092 ns | | | CI 6178bd3 |
-| ds_msb_array: unit-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1% | 0.47 | | | CI 6178bd3 |
-| ds_fine_array: element-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1.25% | 1.10 | | | CI 6178bd3 |
-| ds_dither_array: unit-current sigma from its groups, worst of 10 samples (own sign-off) | at most 1% | 0.63 | | | CI 6178bd3 |
+| function: searches found (of 12), bow case | at least 12 | 12 | 12 | 12 | CI 56a6532 |
+| function: mid-scale INL estimate error, bow case | at most 1.0 LSB | 0.26 | 0.15 | 0.21 | CI 56a6532 |
+| function: searches found (of 12), missing code 511 (project row) | at least 12 | 12 | 12 | 12 | CI 56a6532 |
+| function: mid-scale INL estimate error, missing code 511 (project row) | at most 1.0 LSB | 0.15 | 0.13 | 0.19 | CI 56a6532 |
+| dc: upper-range full scale | at least 0.55 V p-p | 0.694 | 0.738 | 0.630 | CI 56a6532 |
+| dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 56a6532 |
+| dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 56a6532 |
+| settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 56a6532 |
+| loop: differential phase margin, both ranges | at least 55 deg | 91.3 | 97.5 | 85.2 | CI 56a6532 |
+| loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 56a6532 |
+| loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 56a6532 |
+| startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |
+| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 56a6532 |
+| startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 56a6532 |
+| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 56a6532 |
+| ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 56a6532 |
+| carry: fine carry error without mismatch (project row) | within 0.05 fine step | +0.0015 | +0.0019 | +0.0014 | CI 56a6532 |
+| carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.55 (pending) | CI 56a6532 |
+| power at 1.2 V, 27 C | at most 150 uW (90 uW stretch) | 107.5 | | | CI 56a6532 |
+| carry: fine carry error, sigma of 30 samples | at most 0.1 fine step | 0.085 | | | CI 56a6532 |
+| carry: fine span, 30 samples (project row, pending) | within 0.27% | -0.73 to +0.72% | | | CI 56a6532 |
+| unit: unit-current sigma, worst of 10 samples | at most 1% | 0.43 | | | CI 56a6532 |
+| model: INL estimation error, full mode, worse range, 20 samples | at most 0.4 LSB (0.25 stretch) | | 0.202 to 0.295 | | CI 56a6532 |
+| model: the same, quick mode (printed) | | | 0.65 to 0.86 | | CI 56a6532 |
+| model: INL estimation error without mismatch (project row) | at most 0.4 LSB | 0.221 | 0.225 | 0.332 | CI 56a6532 |
+| agree: model against transistors, 16 codes per range | at most 0.1% of full scale | 0.0019 | 0.0003 | 0.0031 | CI 56a6532 |
+| agree: fine span, model against transistors (project row) | within 0.05% | +0.0072 | +0.0076 | -0.0155 | CI 56a6532 |
+| agree: stimulus noise, upper range, 32.6 Hz to 1 GHz (project row, pending) | at most 0.1 LSB rms | 0.093 | 0.087 | 0.101 | CI 56a6532 |
+| agree: stimulus noise, lower range (project row, pending) | at most 0.1 LSB rms | 0.124 | 0.110 | 0.147 | CI 56a6532 |
+| agree: drift, upper range, 0.03 to 32.6 Hz (project row, pending) | at most 0.03 LSB rms | 0.033 | 0.033 | 0.033 | CI 56a6532 |
+| agree: drift, lower range (project row, pending) | at most 0.03 LSB rms | 0.048 | 0.045 | 0.054 | CI 56a6532 |
+| logic: failures of the self-checking bench, T, E and D checked every cycle | 0 | 0 of 621320 | | | CI 56a6532 |
+| reset: unknown output bits after reset, EN from an edge and tied high | 0 | 0 | | | CI 56a6532 |
+| flow: routing and DRC violations, worst setup and hold slack of slow and fast | 0, at least 0, at least 0 | 0, 19.50 ns, 0.092 ns | | | CI 56a6532 |
+| ds_msb_array: unit-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1% | 0.47 | | | CI 56a6532 |
+| ds_fine_array: element-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1.25% | 1.10 | | | CI 56a6532 |
+| ds_dither_array: unit-current sigma from its groups, worst of 10 samples (own sign-off) | at most 1% | 0.63 | | | CI 56a6532 |
 
-"CI 6178bd3" is the clean-clone `.ci/run` of commit 6178bd3 with an empty HOME (see the
+"CI 56a6532" is the clean-clone `.ci/run` of commit 56a6532 with an empty HOME (see the
 README's results). The noise and drift are estimates from ngspice's .noise at a fixed code,
 because ngspice's devices are silent in a transient. The plots below were drawn by `make plots`
-from the run folders of CI 6178bd3.
+from the run folders of CI 56a6532.
 
 The quick mode's error is near one LSB, because four pairs without dither do not average the
 noise and the fine quantization. Use the full mode for a linearity test.
