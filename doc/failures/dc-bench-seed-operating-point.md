@@ -42,3 +42,15 @@ With the new loop and the old full-supply start, seed 24 on the lower range ende
 ## Status
 
 The two seeds now give figures, but the transient stalls on the bandgap's diodes at slow are a solver matter that the shunt works around, not one we explained. `make cm-seeds` has not been run again with the change.
+
+## The model's transfer deck
+
+The transfer deck starts at full supply with EN high, so that the power-on reset is already
+released at its operating point. In the model bench at slow over 20 samples on the rotation's
+first cut, sample 18 found no operating point that way and its loop reran the analysis until the
+bench's limit. Started from the 10 us supply ramp instead, the 20 samples with the arrays
+extracted gave sample 15 a 'timestep too small' on node en at 32 us, as the power-on reset
+released, while sample 18 ran. tools/dsmeas/blocks.py now runs the full-supply start and, only
+where ngspice fails, the ramp start; a run fails when both do. With that, all 20 samples gave a
+figure (sample 6 on the lower range through the ramp), in a run in build/ and in the clean-clone
+CI runs of de24f7c and 56a6532.
