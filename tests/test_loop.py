@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -8,6 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 
 from dsmeas import loop  # noqa: E402
+
+LOOP_DECK = os.path.join(os.path.dirname(__file__), "..", "benches", "loop.sp")
 
 
 def two_pole(frequency, dc_gain, pole1, pole2, sign=1.0):
@@ -138,6 +142,85 @@ class OperatingPointTest(unittest.TestCase):
             with open(os.path.join(folder, "op.dat"), "w") as handle:
                 handle.write(" outp v(outp) v(outn)\n 0.6 0.6 0.6\n")
             self.assertEqual(loop.main(["pm_a", good]), 1)
+
+
+# A differential loop of known gain, broken between XP (the forward side, an amplifier's input
+# with its own resistance and capacitance) and SUMP (the return side, a Thevenin source behind
+# RO, with RC between the two summing nodes so that the differential half sees RC/2). Each
+# half: G inverts into R1 || C1, E follows it, RO returns it.
+KNOWN_LOOP = {"gm": 1e-3, "r1": 10e6, "c1": 10e-12, "k": 1.0, "ro": 100e3, "rc": 200e3,
+              "rin": 10e6, "cin": 0.5e-12}
+
+KNOWN_LOOP_NETLIST = """
+rinp XP 0 {rin}
+cinp XP 0 {cin}
+rinn XN 0 {rin}
+cinn XN 0 {cin}
+gp AP 0 XP 0 {gm}
+gn AN 0 XN 0 {gm}
+r1p AP 0 {r1}
+c1p AP 0 {c1}
+r1n AN 0 {r1}
+c1n AN 0 {c1}
+ep RP 0 AP 0 {k}
+en RN 0 AN 0 {k}
+rop RP SUMP {ro}
+ron RN SUMN {ro}
+rc SUMP SUMN {rc}
+"""
+
+
+def known_loop_gain(frequency, gm, r1, c1, k, ro, rc, rin, cin):
+    """Differential loop gain of KNOWN_LOOP with the break loaded as in the circuit."""
+    s = 2j * np.pi * frequency
+    amplifier = gm * r1 / (1 + s * r1 * c1) * k
+    half = rc / 2
+    thevenin = half / (ro + half)
+    source = ro * half / (ro + half)
+    forward = rin / (1 + s * rin * cin)
+    return amplifier * thevenin * forward / (forward + source)
+
+
+def loop_deck_parts():
+    """The loop deck's probes at the differential break and its differential double injection."""
+    with open(LOOP_DECK) as handle:
+        lines = handle.read().splitlines()
+    probes = [line for line in lines if re.match(r"^(vmy|iz|vz)[pn]\s", line)]
+    start = lines.index("* differential voltage injection")
+    end = lines.index("wrdata dm.dat tdm")
+    return probes, lines[start:end + 1]
+
+
+class DoubleInjectionTest(unittest.TestCase):
+    """The loop deck's differential probes and its combination of the two injections, run in
+    ngspice around KNOWN_LOOP, must give that loop's closed-form gain."""
+
+    def test_deck_gives_the_known_loop_gain(self):
+        probes, injection = loop_deck_parts()
+        self.assertEqual(len(probes), 6, "the loop deck's six differential probes are not found")
+        with tempfile.TemporaryDirectory() as folder:
+            deck = ["Known differential loop, probed as the loop deck probes the stage",
+                    KNOWN_LOOP_NETLIST.format(**KNOWN_LOOP), *probes, "", ".control", *injection, ".endc", ".end"]
+            with open(os.path.join(folder, "known.sp"), "w") as handle:
+                handle.write("\n".join(deck) + "\n")
+            run = subprocess.run(["ngspice", "-b", "known.sp"], cwd=folder, capture_output=True, text=True,
+                                 timeout=120, env=dict(os.environ, HOME=folder))
+            self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
+            frequency, gain = loop.read_loop(os.path.join(folder, "dm.dat"))
+        expected = known_loop_gain(frequency, **KNOWN_LOOP)
+        error = np.max(np.abs(gain / expected - 1))
+        self.assertLess(error, 1e-6, f"deck's loop gain is off the closed form by up to {error:.3g} (relative)")
+        margin, _ = loop.phase_margin(frequency, gain)
+        expected_margin, _ = loop.phase_margin(frequency, expected)
+        self.assertAlmostEqual(margin, expected_margin, delta=0.01)
+
+    def test_closed_form_has_a_loaded_break(self):
+        # the forward side's loading costs about 40 degrees of margin, so a current ratio of the
+        # wrong sign cannot pass unseen
+        frequency = np.logspace(1, 9, 641)
+        loaded, _ = loop.phase_margin(frequency, known_loop_gain(frequency, **KNOWN_LOOP))
+        unloaded, _ = loop.phase_margin(frequency, known_loop_gain(frequency, **dict(KNOWN_LOOP, cin=0.0, rin=1e18)))
+        self.assertGreater(unloaded - loaded, 10)
 
 
 if __name__ == "__main__":
