@@ -161,7 +161,8 @@ alter @izp[acmag] = 0.5
 alter @izn[acmag] = 0.5
 alter @izn[acphase] = 180
 ac dec 40 10 1g
-let ti = (i(vmyp) - i(vmyn)) / (i(vzp) - i(vzn))
+* i(vzp) runs from the OTA input into BP, so the current into the forward side is -i(vzp)
+let ti = -(i(vmyp) - i(vmyn)) / (i(vzp) - i(vzn))
 let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 wrdata dm.dat tdm
 
