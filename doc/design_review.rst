@@ -7,8 +7,8 @@ second's are S1 to S5. The first working circuit was then reviewed from its netl
 a few short runs outside the locked corners (D1 to D7), and the revised plan once more (E1 to E5).
 Once the whole specification stood, the stimulus was read again as a design, with runs in copies
 of the project (G1 to G9), and the plan's revision B was reviewed (H1 to H5). G5, G8, G9 and H3
-were taken with the fine rotation, after revision B of the stage. No requirement was eased for
-any of them.
+were taken with the fine rotation, after revision B of the stage. P1 was found later, by runs of
+the project's own. No requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +393,9 @@ any of them.
        note bench-run-time).
      - iv_nonlinearity and model_agreement at every corner; ``tests/test_dc.py`` and
        ``tests/test_stairs.py``; the README's CI time.
+   * - P1
+     - The loop deck's current ratio had the wrong sign, so the differential margins of every
+       earlier record read 8 to 10 deg high.
+     - False margin
+     - The current into the forward side is -i(vzp).
+     - the known-loop case in ``tests/test_loop.py``

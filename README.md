@@ -32,7 +32,11 @@ The figures below come from ngspice, or from the real-number model fed by ngspic
 corner and sample. They come from a run of `.ci/run` on a clean clone of commit 56a6532 with an
 empty HOME ("CI 56a6532"): `signoff run signoff/dryspan.toml` ended SIGNOFF OPEN, with the rows of
 signoff/pending missed and the three planted faults F1, F2 and F4 caught, and the sign-offs of
-the three drawn arrays ended SIGNOFF PASS. The commits after it change only documents. In every transistor figure ds_msb_array, ds_fine_array
+the three drawn arrays ended SIGNOFF PASS. The differential phase margins come instead from the
+loop bench run alone at tt, slow and fast on commit 5218dc4 ("loop 5218dc4", `signoff sim
+signoff/dryspan.toml loop --corner tt,slow,fast --samples 0`), whose loop deck takes the current
+into the forward side of its break with the right sign. Apart from that deck and its test, the
+commits after 56a6532 change only documents. In every transistor figure ds_msb_array, ds_fine_array
 and ds_dither_array are simulated as extracted from their layouts and every other block as its
 schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
 resistors and capacitors high) and fast (ff, 1.32 V, 125 C, low). Rows with samples use the kit's
@@ -48,7 +52,7 @@ mismatch models with fixed seeds. A figure under both ranges is the worse of the
 | dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 56a6532 |
 | dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 56a6532 |
 | settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 56a6532 |
-| loop: differential phase margin, both ranges | at least 55 deg | 91.3 | 97.5 | 85.2 | CI 56a6532 |
+| loop: differential phase margin, both ranges | at least 55 deg | 81.3 | 85.3 | 77.3 | loop 5218dc4 |
 | loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 56a6532 |
 | loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 56a6532 |
 | startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |

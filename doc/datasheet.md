@@ -156,7 +156,7 @@ under both ranges is the worse of the two.
 | dc: output common-mode error, both ranges | at most 25 mV | 1.1 | 2.2 | 1.5 | CI 56a6532 |
 | dc: I-to-V bend over the ADC span, both ranges (project row) | at most 0.04 LSB | 0.0037 | 0.0006 | 0.053 (pending) | CI 56a6532 |
 | settle: 32-unit step to 0.05%, both ranges | at most 20 us | 11.3 | 13.6 | 9.2 | CI 56a6532 |
-| loop: differential phase margin, both ranges | at least 55 deg | 91.3 | 97.5 | 85.2 | CI 56a6532 |
+| loop: differential phase margin, both ranges | at least 55 deg | 81.3 | 85.3 | 77.3 | loop 5218dc4 |
 | loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 56a6532 |
 | loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 56a6532 |
 | startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |
@@ -186,10 +186,12 @@ under both ranges is the worse of the two.
 | ds_fine_array: element-current sigma of the extracted array, worst of 10 samples (own sign-off) | at most 1.25% | 1.10 | | | CI 56a6532 |
 | ds_dither_array: unit-current sigma from its groups, worst of 10 samples (own sign-off) | at most 1% | 0.63 | | | CI 56a6532 |
 
-"CI 56a6532" is the clean-clone `.ci/run` of commit 56a6532 with an empty HOME (see the
-README's results). The noise and drift are estimates from ngspice's .noise at a fixed code,
-because ngspice's devices are silent in a transient. The plots below were drawn by `make plots`
-from the run folders of CI 56a6532.
+"CI 56a6532" is the clean-clone `.ci/run` of commit 56a6532 with an empty HOME, and "loop
+5218dc4" the loop bench run alone at tt, slow and fast on commit 5218dc4 (see the README's
+results). The noise and drift are estimates from ngspice's .noise at a fixed code, because
+ngspice's devices are silent in a transient. The plots below were drawn by `make plots` from the
+run folders of CI 56a6532, except the loop gain, which `tools/datasheet_plots.py`'s loop plot drew
+from the run folders of loop 5218dc4.
 
 The quick mode's error is near one LSB, because four pairs without dither do not average the
 noise and the fine quantization. Use the full mode for a linearity test.
