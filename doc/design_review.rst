@@ -375,9 +375,10 @@ the project's own. No requirement was eased for any of them.
      - With EN tied high the controller was never cleared, so after a supply ramp it could skip its
        idle wait or raise DONE on a random SUM.
      - A safety self-test gives a false result after power-up
-     - A power-on reset in ds_bias gives READY, low while VDD ramps, while EN is low and for about
-       36 us after both; the controller is held in reset while EN or READY is low (failure note
-       controller-reset-enable-tied). There are no bias-line filters for it to bypass, because a
+     - A power-on reset in ds_bias gives READY, low while EN is low and for about 36 us after the
+       bias starts; the controller is held in reset while EN or READY is low (failure note
+       controller-reset-enable-tied). READY senses no supply level, so EN may be tied high only
+       where VDD rises as fast as the ramp bench's 10 us. There are no bias-line filters for it to bypass, because a
        filter resistor of megaohms carries the gates' leakage (attempts record on stimulus noise).
      - the reset test with EN high from time zero and READY released alone, and its test bug
        ``tests/faults/reset_ignores_ready.patch``; the supply-ramp bench with the controller

@@ -121,7 +121,8 @@ C {lab_pin.sym} 470 -270 0 0 {name=p89 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 430 -300 0 0 {name=p90 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 470 -300 0 0 {name=p91 sig_type=std_logic lab=VDD}
 T {EN = 0 parks VBP and VBPC at VDD} 300 -380 0 0 0.25 0.25 {}
-T {power-on reset: READY low while VDD ramps, while EN is low, and for about 36 us after both} 1200 -500 0 0 0.25 0.25 {}
+T {power-on reset: READY low while EN is low and for about 36 us after the bias starts.
+No supply sensing, so it covers a fast (10 us) supply ramp only} 1200 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MPU l=32u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=lMPUd sig_type=std_logic lab=por_u}
 C {lab_pin.sym} 1220 -370 0 0 {name=lMPUs sig_type=std_logic lab=VSS}

@@ -55,10 +55,10 @@ mismatch models with fixed seeds. A figure under both ranges is the worse of the
 | loop: differential phase margin, both ranges | at least 55 deg | 81.3 | 85.3 | 77.3 | loop 5218dc4 |
 | loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 56a6532 |
 | loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 56a6532 |
-| startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |
-| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 56a6532 |
+| startup: bias settled after EN (VBP, VBPC, VCM and output common mode within 1% or 2 mV) | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |
+| startup: started at full supply with EN high, bias settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 56a6532 |
 | startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 56a6532 |
-| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 56a6532 |
+| ramp: bias settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 56a6532 |
 | ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 56a6532 |
 | carry: fine carry error without mismatch (project row) | within 0.05 fine step | +0.0015 | +0.0019 | +0.0014 | CI 56a6532 |
 | carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.55 (pending) | CI 56a6532 |
@@ -170,8 +170,11 @@ replica amplifier and no second loop to stabilise. Every NMOS on its reference l
 unit at 125 nA. The reference's relative noise is repeated by every unit, and at the top of the
 ADC span 48 units are out of balance, so the reference is built from long devices at low gm/I
 and the replica carries 4 uA. ds_bias also holds the power-on reset. A 31 nA copy of the
-reference charges 2 pF of MIM, and READY stays low while VDD ramps, while EN is low and for about
-36 us after both, which clears the controller. There are no RC filters on the bias lines, because
+reference charges 2 pF of MIM, so READY stays low while EN is low and for about 36 us after the
+bias starts to run, which clears the controller. Nothing in it senses the supply, so it holds the
+controller through a supply ramp only when the ramp is as fast as the ramp bench's 10 us. With a
+slower ramp EN must be held low until VDD is within 1.08 to 1.32 V (datasheet, Integration).
+There are no RC filters on the bias lines, because
 their resistors would carry the thin-oxide gates' leakage, 3.3 nA on VBP at tt, and shift the
 bias by millivolts that move with temperature.
 

@@ -54,7 +54,7 @@ and the arrays park at mid-scale, which is a differential output of zero.
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | IREF | in | 1 uA reference current into the pin |
 | CLK | in | search clock, 50 kHz nominal |
-| EN | in | 1 powers the bias and the OTA; 0 powers them down and resets the controller at once. EN may be tied to VDD: the power-on reset then clears the controller |
+| EN | in | 1 powers the bias and the OTA; 0 powers them down and resets the controller at once. EN may be tied to VDD only where VDD rises within 10 us (see Integration) |
 | RANGE | in | 1 selects the 0.7 V p-p range, 0 the 0.35 V p-p range |
 | QUICK | in | 1 runs configurations 0, 2, 4 and 6 with zero dither, 0 runs all 8 x 8 pairs |
 | K[9:0] | in | preset code k, 1 to 1023 |
@@ -80,10 +80,13 @@ A step takes 1 + ADC_LATENCY cycles: the trial code is applied on a rising edge 
 samples on the next rising edge, and the decision is taken ADC_LATENCY cycles later. The stimulus
 therefore has one clock period to settle, so the period must not be shorter than the settling
 time (14 us at the worst corner, most of it the output filter's). The bias holds a power-on reset,
-READY, which stays low while VDD ramps, while EN is low, and for about 36 us after both are up
-(36 to 40 us over the corners, after the bias has settled). The controller is held in reset while
-EN or READY is low. After the later of the two rises, it waits two synchroniser edges and
-IDLE_CYCLES cycles before the first trial, so a chip whose EN is tied to VDD starts by itself.
+READY, which stays low while EN is low and rises about 36 us after the bias starts to run (36 to
+40 us over the corners, after the bias has settled). It senses no supply level, so it holds the
+controller through a supply ramp only when the ramp is fast (see Integration). The controller is
+held in reset while EN or READY is low. After the later of the two rises, it waits two
+synchroniser edges and IDLE_CYCLES cycles before the first trial. READY's rise shifts the bias
+slightly, so the differential output reaches the 0.05% settling band only after READY. The wait
+of 2 + IDLE_CYCLES periods after READY covers this.
 
 K, RANGE and QUICK are captured at the start of a measurement and must be held until DONE. A
 change drops DONE at once, passes two synchroniser flip-flops, and the new measurement's first
@@ -130,13 +133,17 @@ with an ADC whose offset exceeds about 50 mV on the upper range (the lowest code
   given below on both ranges. The model of the test treats the noise above 32.6 Hz as an
   independent draw at every code change and the drift as a slow process over the whole test,
   which is why the endpoints are measured at intervals (Test procedure).
-- EN may be tied to VDD. The power-on reset then holds the controller while the supply ramps and
-  for about 36 us after, and the first trial follows after the idle wait. The bias also starts
-  when the supply is already up with EN high, as after a brown-out that left the supply above the
-  reset's threshold: the startup bench started that way settles within 50 us at every corner with
-  the outputs' common mode within 25 mV of 0.6 V (rows startup_full_supply and
-  startup_full_supply_cm). The controller is cleared by a supply ramp, through the power-on
-  reset, or by EN low, so after a start that was neither, EN low once clears it.
+- READY is a delay of about 36 us that starts once the bias runs, and nothing in it senses the
+  supply, so it holds the controller through a supply ramp only when the ramp is as fast as the
+  ramp bench's 10 us. A slower ramp, such as 1 ms, releases READY while VDD is still far below
+  1.08 V, and the first SUM can then be taken during the ramp with DONE high. Tie EN to VDD only
+  with such a fast ramp, and otherwise hold EN low until VDD is within 1.08 to 1.32 V. With EN
+  tied to VDD on a 10 us ramp the first trial follows READY and the idle wait. The bias also
+  starts when the supply is already up with EN high: the startup bench started that way settles
+  within 50 us at every corner with the outputs' common mode within 25 mV of 0.6 V (rows
+  startup_full_supply and startup_full_supply_cm). The controller is cleared by a supply ramp,
+  through the power-on reset, or by EN low, so after a start that was neither, EN low once clears
+  it.
 
 ## Results
 
@@ -159,10 +166,10 @@ under both ranges is the worse of the two.
 | loop: differential phase margin, both ranges | at least 55 deg | 81.3 | 85.3 | 77.3 | loop 5218dc4 |
 | loop: common-mode phase margin, both ranges | at least 50 deg | 78.1 | 81.7 | 73.7 | CI 56a6532 |
 | loop: bandgap loop phase margin (project row) | at least 50 deg | 64.1 | 55.7 | 72.2 | CI 56a6532 |
-| startup: bias settled after EN | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |
-| startup: started at full supply with EN high, settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 56a6532 |
+| startup: bias settled after EN (VBP, VBPC, VCM and output common mode within 1% or 2 mV) | at most 50 us | 24.0 | 22.3 | 27.4 | CI 56a6532 |
+| startup: started at full supply with EN high, bias settled from time zero (project row) | at most 50 us | 6.6 | 12.3 | 0 | CI 56a6532 |
 | startup: the same run, output common mode from 0.6 V at its end (project row) | at most 25 mV | 1.1 | 2.0 | 1.0 | CI 56a6532 |
-| ramp: settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 56a6532 |
+| ramp: bias settled after a 10 us supply ramp, EN tied high (project row) | at most 50 us | 12.9 | 12.9 | 14.8 | CI 56a6532 |
 | ramp: trials before the idle wait (project row) | 0 | 0 | 0 | 0 | CI 56a6532 |
 | carry: fine carry error without mismatch (project row) | within 0.05 fine step | +0.0015 | +0.0019 | +0.0014 | CI 56a6532 |
 | carry: fine span without mismatch (project row) | within 0.27% | -0.16 | -0.09 | +0.55 (pending) | CI 56a6532 |
