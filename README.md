@@ -99,11 +99,11 @@ stretch is missed in 12 of the 20 samples (`doc/attempts/model-stretch.md`).
 
 The rows on the pending list are the noise and drift rows on both ranges, the fine span over 30
 samples and, since every fine element has its own steering pair, at fast without mismatch
-(`doc/failures/fine-span-hot.md`, cause not yet found), the I-to-V bend at fast, and four open
-items without a colon: the 30-seed common-mode record, the startup bench at one crossing, and the
-two stretch rows of power (107.5 against 90 uW) and of the model. The bandgap's margin at slow
-reads 55.7 deg where CI 3cf0893 printed 60.9 deg: the older figure came through ngspice's
-fallback transient, whose last steps stayed in the AC matrix (`doc/failures/vcm-margin-range.md`).
+(`doc/failures/fine-span-hot.md`, cause not yet found), the I-to-V bend at fast, and three open
+items without a colon: the 30-seed common-mode record and the two stretch rows of power (107.5
+against 90 uW) and of the model. The bandgap's margin at slow reads 55.7 deg where CI 3cf0893
+printed 60.9 deg: the older figure came through ngspice's fallback transient, whose last steps
+stayed in the AC matrix (`doc/failures/vcm-margin-range.md`).
 
 A run that starts at full supply with EN high once left the bandgap at VCM = 0.27 V at slow,
 because its start-up kick joined the core's gate line to the diode node and held the core as a
@@ -112,7 +112,7 @@ startup bench started that way settles at every corner (`doc/failures/vcm-stray-
 
 `make model-noise-floor` was run on commit 082cbbe, before the fine rotation (`doc/model_noise_floor.md`). Over 20 noise seeds at slow without mismatch the model reads at most 0.282 LSB, with a mean of the per-seed worst of 0.240 LSB.
 
-`make crossings` was run on commit 082cbbe, whose stage is that of the final commit, for all five of its benches (`doc/crossings.md`), before the fine rotation and before the loop bench's fix for the bandgap. Settling stays within 14.0 us, the loop margins at least 84.5, 73.9 and 55.8 deg, the common-mode error within 4.2 mV and the carry within its rows. With the fixed loop bench the bandgap reads 55.8, 57.2 and 60.3 deg at the cold crossings fs, sf and ss with bcs passives on the upper range, so 55.8 deg at fs, 1.32 V, -40 C stays the thinnest. The I-to-V bend reads 0.057 and 0.046 LSB at ff, 1.08 V, 125 C, over the 0.04 LSB row as at fast. The startup bench at sf, 1.32 V, -40 C, started by EN, ran 13 minutes without finishing and was stopped (`doc/failures/bench-startup-stall.md`, and an open item).
+`make crossings` was run on commit 5218dc4, whose benches and circuits are those of the final commit, for all five of its benches (`doc/crossings.md`, every block as its schematic). Settling stays within 14.0 us, the differential, common-mode and bandgap loop margins at least 77.1, 73.9 and 55.8 deg, the bias settles within 31.9 us of EN, the common-mode error stays within 4.2 mV and the carry error within its row. The bandgap's thinnest margin is at fs, 1.32 V, -40 C. The fine span reads +0.32 to +0.55% at the four hot crossings, over the 0.27% row as at fast, and the I-to-V bend reads 0.057 and 0.046 LSB at ff, 1.08 V, 125 C, over the 0.04 LSB row as at fast.
 
 `make cm-seeds` was run on commit 3cf0893 (`doc/common_mode_seeds.md`). Of its 120 dc runs over 30 seeds at tt and slow on both ranges, 118 read the output common mode within the 25 mV row, the worst +13.1 mV at slow on the upper range (seed 8). Seed 24 at slow on the lower range and seed 13 at slow on the upper range found no operating point, and the dc deck then ran the failed analysis again until the bench's limit. The dc deck now starts from a 10 us supply ramp with a 1 TOhm shunt and ends a run whose transient stops short, and the two seeds then read -1.8 and -7.0 mV in direct runs; the record has not been made again (`doc/failures/dc-bench-seed-operating-point.md`). The model's transfer deck starts at full supply and, where that start fails, from the same ramp.
 

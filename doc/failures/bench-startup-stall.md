@@ -19,3 +19,5 @@ Starting with EN high was not the end of it. In the clean-clone run of 301690a, 
 In `make crossings` on commit 082cbbe, the startup bench at sf_cold (sf, 1.32 V, -40 C), started by an EN edge through 1 kOhm with gate capacitance alone on EN, wrote its initial operating point and then ran for 13 minutes without finishing, against about a minute at every other crossing and corner; it was stopped by hand so that the sweep could go on, and the crossings record lists it without a figure. The same bench started at full supply at that crossing settled. With 1 pF on EN, as the function bench, the dc bench and the transfer deck have, the bench read the same figures at tt, slow and fast to four digits, but at sf_cold it stopped with 'timestep too small' 5.1 us after EN rose, on ds_bias's inverted enable ENB, instead of crawling (`signoff sim sweeps/crossings.toml startup --corner sf_cold --samples 0 --schematic`, a copy of the bench). The pad capacitance was therefore not taken into this bench, and the stall at that crossing stays on the open list: it lies in ds_bias's enable path as EN rises, not in the pin.
 
 Looked at again on the final circuits, on a copy of that crossing's deck run directly with ngspice 45 (one thread): with the transient cut at 9 us it ran through EN's edge in 132 points, but the same deck with the bench's 25 us and more stopped advancing at 0.5676 us, with EN still low, and a cut at that point ended with 'Too many iterations without convergence'. Over the last five accepted points no node moved by more than 3 nV, so nothing in the circuit was changing: Newton fails to converge on a powered-down state that is still. The powered-down operating point itself is plain (every bias line at its rail, the cascode nodes and the OTA's folded nodes held by leakage between 0.2 and 0.4 V). With a 1 TOhm shunt on every node the same deck stopped at 38 ns instead. The stall therefore comes from the solver on the powered-down circuit at -40 C, as in dc-bench-enable-low, and does not point to a node of ds_bias; it stays an open item.
+
+In `make crossings` on 5218dc4 the same bench at sf_cold, started by EN as before, ran through and settled 18.1 us after EN (doc/crossings.md). Neither ds_bias nor the bench's EN path had changed since 082cbbe. The netlist had, because every fine element now has its own steering pair and inverter on a line of its own, so the stall was a numerical path that the new netlist no longer takes, and its cause was not found. It is no longer an open item. If it comes back, the runs above are the ones to start from.

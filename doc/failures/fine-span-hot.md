@@ -4,7 +4,9 @@ With every fine element on its own steering pair, the carry bench without mismat
 span of +0.553% against two mean MSB units at fast (ff, 1.32 V, 125 C) in the clean-clone CI run
 of de24f7c, over the 0.27% of the row fine_span_corners. The same bench read +0.18% at fast with
 the fine array of seven steering pairs (clean-clone CI run of 3cf0893). At tt and slow nothing
-moved: -0.158% and -0.089%, against -0.159% and -0.09% before.
+moved: -0.158% and -0.089%, against -0.159% and -0.09% before. On the schematic `make crossings`
+on 5218dc4 reads +0.32, +0.36, +0.43 and +0.55% at the hot crossings ff_lowv_hot, sf_hot, fs_hot
+and ff_wcs_hot, and -0.09 to -0.13% at the cold ones.
 
 ## What the runs show
 

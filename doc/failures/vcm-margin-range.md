@@ -30,4 +30,4 @@ ds_vcm_open now has a supply (VDD_OPEN) and an enable (EN_OPEN) of its own, and 
 
 At tt and fast the point was found by gmin stepping before as well, and every margin there read as in CI 3cf0893. The margin at slow is therefore 55.7 deg rather than the 60.9 deg that CI last printed, which is still above the row's 50 deg. The earlier 55.5 deg on the upper range lies close to it, read through another fallback.
 
-The crossings record (doc/crossings.md, made on 082cbbe) has the same fault at the cold crossings, where the lower range read 60.64, 61.97 and 64.38 deg at fs_cold, sf_cold and ss_bcs_cold. With the fixed bench the upper range reads 55.8, 57.22 and 60.27 deg there (`signoff sim sweeps/crossings.toml loop --corner ss_bcs_cold,sf_cold,fs_cold --samples 0 --at upper=1`), so the thinnest margin stays 55.8 deg at fs_cold. At fs_cold a copy of that run with every node given a .nodeset read the same three margins (97.28, 79.37 and 55.80 deg), so there the fallback no longer touches any of them.
+The crossings record as made on 082cbbe had the same fault at the cold crossings, where the lower range read 60.64, 61.97 and 64.38 deg at fs_cold, sf_cold and ss_bcs_cold. With the fixed bench the upper range reads 55.8, 57.22 and 60.27 deg there (`signoff sim sweeps/crossings.toml loop --corner ss_bcs_cold,sf_cold,fs_cold --samples 0 --at upper=1`), so the thinnest margin stays 55.8 deg at fs_cold. At fs_cold a copy of that run with every node given a .nodeset read the same three margins (97.28, 79.37 and 55.80 deg), so there the fallback no longer touches any of them. The record made again on 5218dc4 (doc/crossings.md) reads 55.8, 57.22 and 60.27 deg there on both ranges.
