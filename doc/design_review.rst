@@ -378,8 +378,9 @@ the project's own. No requirement was eased for any of them.
      - A power-on reset in ds_bias gives READY, low while EN is low and for about 36 us after the
        bias starts; the controller is held in reset while EN or READY is low (failure note
        controller-reset-enable-tied). READY senses no supply level, so EN may be tied high only
-       where VDD rises as fast as the ramp bench's 10 us. There are no bias-line filters for it to bypass, because a
-       filter resistor of megaohms carries the gates' leakage (attempts record on stimulus noise).
+       where VDD rises as fast as the ramp bench's 10 us. There are no bias-line filters for it to
+       bypass, because a filter resistor of megaohms carries the gates' leakage (attempts record
+       on stimulus noise).
      - the reset test with EN high from time zero and READY released alone, and its test bug
        ``tests/faults/reset_ignores_ready.patch``; the supply-ramp bench with the controller
        present at every corner (ramp_early_trials).
